@@ -1,0 +1,44 @@
+# Ilirez build, simulation and sign-off
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := ilirez_pair ilirez_tail ilirez_varactor ilirez_bank ilirez_mimload ilirez_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LINE := build/line/ilirez_line.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists line sim test check clean
+
+all: netlists line
+
+netlists: $(NETLISTS)
+
+line: $(LINE)
+
+# xschem exits 0 even when it writes nothing, so the subcircuit is checked here.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
+
+$(LINE): line/taper.tcl line/taper_lib.tcl
+	@mkdir -p build/line
+	tclsh line/taper.tcl -out $@
+
+sim: all
+	signoff sim signoff/ilirez.toml main --corner tt
+
+test:
+	tclsh tests/all.tcl
+
+check: all sim test
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* Ilirez bench fixture
+
+.include ../spice/ilirez_core.spice
+.include ../build/line/ilirez_line.spice
+.include ../spice/divider_load.spice
+
+* supply, and the reference current with its source resistance
+vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
+iref vdd ibias 100u
+rref vdd ibias 1meg
+
+* core and divider input; the divider has its own supply source, so the
+* supply power is that of the core, buffer and bias alone. Each bench
+* attaches the line.
+xdut vdd 0 ibias en b3 b2 b1 b0 vtune tank_p tank_n out_p out_n ilirez_core
+xdiv out_p out_n vdd_load 0 divider_load
+
+* control inputs through their drivers
+ren en_drive en 1k
+rb3 b3_drive b3 1k
+rb2 b2_drive b2 1k
+rb1 b1_drive b1 1k
+rb0 b0_drive b0 1k
+rtune tune_drive vtune 1k
+
+* Start the varactor nodes near their bias. From an all-zero guess, Newton's
+* first steps can take the kit varactor's cosh() out of range.
+.nodeset v(xdut.xvar.gp)=1.1 v(xdut.xvar.gn)=1.1 v(xdut.xvar.w3)={vdd} v(xdut.vref)=1.1

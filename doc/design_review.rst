@@ -1,0 +1,124 @@
+Design review findings
+======================
+
+The architecture plan was reviewed before design, and a second reading of the
+plan against the specification followed. This table keeps each finding with
+the test or run that now covers it. Findings R1 to R9 come from the first
+review, S1 to S5 from the second. Where the built circuit departs from the
+plan's fix, the fix column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The tank common mode is vdd minus the PMOS gate drop (about 0.85 V
+       slow-cold to 1.6 V fast-hot) and the varactor step moves the same
+       way, so a varactor on the tank leaves most of its swing outside the
+       tune range at the fast corner.
+     - serious
+     - Varactor gates are coupled to the tank by MIMs (2.5 pF a side) and
+       biased at vref through 10 kohm. vref is an internal reference, a
+       current into poly behind a PMOS follower, so it tracks the varactor
+       step with the resistor and threshold corners.
+     - negres prints ``tank_cm`` and ``vref_op`` at every corner; fine_tune
+       and coverage at every corner.
+   * - R2
+     - With the first sizes, the code step exceeded the fine range at four
+       code boundaries at slow-cold.
+     - serious
+     - LSB and varactor swing are sized as a capacitance ratio; the b3
+       segment is parked at vdd while b3 is clear, near its capacitance at
+       1.3 V.
+     - tuning prints ``step_range_ratio`` at every code boundary; coverage
+       and coverage_mismatch.
+   * - R3
+     - A pair sized for slow-cold headroom brings about 0.7 pF, against
+       0.35 pF in the first frequency plan.
+     - serious
+     - Core MOS capacitance budgeted at 1.0 pF, line at 1.6 nH; the MIM load
+       takes the rest.
+     - negres prints ``core_cap_pf``, the whole core capacitance at the
+       tank ports, for every code.
+   * - R4
+     - The PMOS threshold near 0.70 V at slow-cold and the body effect of
+       the NMOS pair left the stack 30 mV short at 1.62 V.
+     - serious
+     - Pair widths set from simulated gate drops at 1 mA, slow and -40 C:
+       NMOS 320 um and PMOS 240 um at 0.35 um, leaving the tail about 0.2 V.
+     - headroom (``negres.vdd_min_v``) at every corner.
+   * - R5
+     - A 30 ns tuning run ends while the amplitude still grows.
+     - moderate
+     - One ngspice run loops the codes. The plan started every code from
+       enable with two tune plateaus; the built bench starts every code and
+       tune end from its own enabled balanced point, because a tune step
+       couples into the AC-coupled varactor gates. Readings are the last
+       20 ns of 70 ns.
+     - tcltest: a growing sine and a drifting frequency must fail the
+       settling check.
+   * - R6
+     - The kit varactor's Q near its step is about 3 for a default unit.
+     - moderate
+     - Fingers of 2/0.18 um, the best Q found near the step (13 at
+       2.44 GHz).
+     - negres prints ``varactor_q`` at tune 0.3, 0.8 and 1.3 V.
+   * - R7
+     - A long shorted line lowers the tuning sensitivity.
+     - moderate
+     - Line kept at 25 degrees. Note that the factor against a lumped
+       inductor is 2/(1 + 2 theta / sin 2 theta), 0.935 at 25 degrees; the
+       plan's expression lacks the 2.
+     - tcltest of the generator against the closed form of a uniform line.
+   * - R8
+     - The MIM edge term widens the spread of a bank unit to +14.7% and
+       -13.5%.
+     - moderate
+     - Coverage judged at the cap corners of the kit.
+     - coverage at ss_cold and ff_hot.
+   * - R9
+     - The first CPU estimate missed the mismatch samples.
+     - moderate
+     - Codes looped in one run for each corner and sample.
+     - The README lists the run time of each bench.
+   * - S1
+     - Capacitance-only extraction hides wiring resistance in a tank whose
+       whole series loss is about 2 ohm.
+     - serious
+     - The schematic core carries estimated met4 wiring resistance on every
+       tank branch (kit metal resistor model). The extraction of the drawn
+       core must carry resistance on the tank, bank and varactor nets.
+     - Listed in signoff/pending with the core layout.
+   * - S2
+     - The only sign-off table is of kind models, so nothing requires DRC,
+       LVS or the extracted core.
+     - serious
+     - A configuration of kind analog for ilirez_core is planned.
+     - Listed in signoff/pending until the layout exists.
+   * - S3
+     - vref could not settle within a tuning plateau, so a reading could
+       be taken early.
+     - moderate
+     - vref is never switched and is buffered. Tuning readings start from
+       the enabled balanced point, and a reading fails when its frequency
+       moves by more than 0.5 MHz between the last two 10 ns windows.
+     - tcltest of the settling check; the tuning bench at every corner.
+   * - S4
+     - Loss taken with enable low removes the pair's own loss and the
+       varactor's lossy bias state, which inflates the start-up ratio.
+     - moderate
+     - The loss is the net conductance at the small-signal resonance plus
+       (gm_n + gm_p)/2 from the same enabled operating point.
+     - startup_gm and startup_gm_mismatch.
+   * - S5
+     - One fine-tune figure for 16 codes leaves one side of a two-sided
+       limit untested.
+     - moderate
+     - The bench prints the gain of every code; each is held to both
+       limits.
+     - fine_tune and fine_tune_mismatch.

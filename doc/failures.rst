@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. They are in the order
+they were met while the first transistor circuit was brought up.
+
+Varactor copies made the transient 10 times slower
+--------------------------------------------------
+
+The varactor was first drawn as 316 repeated one-finger instances. A 150 ns
+transient had not finished after 12 minutes of CPU. The kit's varactor is a
+behavioural model with a nonlinear charge and a voltage-dependent resistor,
+and its evaluation dominated the matrix load time (13 s of 17 s in an 8 ns
+run). The fix is one instance a side and segment, with the finger count in
+``VM``. The whole 150 ns run then takes about 20 s.
+
+Kit varactor symbol squares the finger count
+--------------------------------------------
+
+The kit's xschem symbol for ``cap_var_lvt`` writes both ``VM=`` and ``m=``.
+The model already multiplies by ``VM``, so ngspice gives ``VM`` squared: an
+instance with ``VM=20`` gave 1.49 pF in place of 75 fF. The varactor
+instances override the symbol's format and write ``VM`` alone.
+
+Tank frequency 6% high at the first run
+---------------------------------------
+
+The first oscillation at code 8 and 0.8 V was at 2.586 GHz. The pair, sized
+for slow-cold headroom, brings less capacitance than the 1.0 pF budget once
+the buffer and wires are counted. The MIM load was enlarged from 15 um to
+16.8 um units, and the varactor from 120 to 160 fingers a side for the
+fine-tune gain.
+
+Standard PMOS too slow for the vref branch
+------------------------------------------
+
+The vref mirror left its PMOS diode at 1.38 V of gate drop. The kit's
+``pfet_01v8`` model has a threshold near 0.99 V at L = 0.5 um, against
+0.58 V at 0.15 um. The vref branch uses ``pfet_01v8_lvt`` at 0.5 um.
+
+Varactor gates drifted for 100 ns after start-up
+-------------------------------------------------
+
+The tuning bench rejected its first readings: the frequency still moved by
+1 MHz between the last two 10 ns windows at 50 to 70 ns. Two slow nodes were
+found. vref was a poly resistor fed by a current, so the charge that the
+varactor gates exchange at start-up moved it by 45 mV with a time constant
+near 100 ns. vref is now the output of a PMOS follower behind a 320 kHz
+filter. The tail gate line had a 5 kohm filter, so the tail ripple pumped it
+by 14 mV at start-up and the tail current took 100 ns to come back. That
+resistor is now 500 ohm. After both fixes the frequency is within 0.3 MHz
+from 25 ns on.
+
+Tune step in one run disturbed the readings
+-------------------------------------------
+
+A step of vtune from 0.3 V to 1.3 V inside one transient couples through the
+varactor into its AC-coupled gates, about 0.15 V, which then settles with the
+gate bias time constant. Each code and tune end now starts from its own
+enabled balanced point, so no reading follows a step.
+
+Varactor model overflowed in the operating point
+------------------------------------------------
+
+The negative-resistance bench stopped with "out of range for cosh" in the
+kit varactor during Newton iterations from an all-zero guess. The benches
+now set the varactor gate and well nodes and vref near their bias with
+``.nodeset``, and the supply sweep runs downwards from 2.0 V.

@@ -1,0 +1,526 @@
+# Ilirez measurement procedures
+
+namespace eval meas {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# Numbers
+
+# Accept plain decimal numbers only. Tcl itself would also take hex, NaN and
+# Inf, and would read a leading zero as octal.
+proc meas::is_number {text} {
+    variable number_pattern
+    if {![regexp $number_pattern $text]} {
+        return 0
+    }
+    set value [scan $text %g]
+    return [expr {abs($value) <= 1.7976931348623157e308}]
+}
+
+proc meas::number {what text} {
+    if {![is_number $text]} {
+        error "$what is not a number: '$text'"
+    }
+    return [scan $text %g]
+}
+
+proc meas::mean {values} {
+    return [expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}]
+}
+
+# Files
+
+proc meas::read_text {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc meas::read_wave {path} {
+    set lines [split [read_text $path] \n]
+
+    # Find the header line
+    set header {}
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set header [regexp -all -inline {\S+} $line]
+        if {[llength $header]} {
+            break
+        }
+    }
+    if {![llength $header]} {
+        error "$path: empty file"
+    }
+    foreach name $header {
+        if {[is_number $name]} {
+            error "$path: no header line, line $line_number holds numbers"
+        }
+    }
+    if {[lindex $header 0] ne "time"} {
+        error "$path: first column is '[lindex $header 0]', expected time"
+    }
+    if {[llength [lsort -unique $header]] != [llength $header]} {
+        error "$path: duplicate column names in header '$header'"
+    }
+    set width [llength $header]
+
+    # Read the rows
+    for {set index 0} {$index < $width} {incr index} {
+        set column($index) {}
+    }
+    set rows 0
+    foreach line [lrange $lines $line_number end] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            error "$path line $line_number: ragged row with [llength $fields] fields, header has $width"
+        }
+        set index 0
+        foreach field $fields {
+            if {![is_number $field]} {
+                error "$path line $line_number: column [lindex $header $index] is not a number: '$field'"
+            }
+            lappend column($index) [scan $field %g]
+            incr index
+        }
+        incr rows
+    }
+    if {$rows < 10} {
+        error "$path: only $rows data rows, at least 10 are needed"
+    }
+
+    # Check the time axis
+    set previous {}
+    set row 0
+    foreach t $column(0) {
+        incr row
+        if {$previous ne "" && $t <= $previous} {
+            error "$path: time does not increase at data row $row ($previous then $t)"
+        }
+        set previous $t
+    }
+
+    set wave [dict create]
+    for {set index 0} {$index < $width} {incr index} {
+        dict set wave [lindex $header $index] $column($index)
+    }
+    return $wave
+}
+
+proc meas::read_values {path} {
+    set values [dict create]
+    set line_number 0
+    foreach line [split [read_text $path] \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![regexp {^[A-Za-z_][A-Za-z0-9_.]*$} [lindex $fields 0]]} {
+            error "$path line $line_number: expected 'name value', found '$line'"
+        }
+        lassign $fields name text
+        if {![is_number $text]} {
+            error "$path line $line_number: value of $name is not a number: '$text'"
+        }
+        if {[dict exists $values $name]} {
+            error "$path line $line_number: $name is given twice"
+        }
+        dict set values $name [scan $text %g]
+    }
+    if {![dict size $values]} {
+        error "$path: no values"
+    }
+    return $values
+}
+
+proc meas::require {values name source} {
+    if {![dict exists $values $name]} {
+        error "$source has no $name"
+    }
+    return [dict get $values $name]
+}
+
+proc meas::column {wave name} {
+    if {![dict exists $wave $name]} {
+        error "no column $name in the wave (columns: [dict keys $wave])"
+    }
+    return [dict get $wave $name]
+}
+
+# Record slices
+
+proc meas::check_pair {time values} {
+    if {[llength $time] != [llength $values]} {
+        error "time has [llength $time] samples, values have [llength $values]"
+    }
+}
+
+# Return the samples with from <= t <= to as {time values}
+proc meas::window {time values from to} {
+    check_pair $time $values
+    set first [lsearch -sorted -real -bisect $time $from]
+    if {$first < 0 || [lindex $time $first] < $from} {
+        incr first
+    }
+    set last [lsearch -sorted -real -bisect $time $to]
+    return [list [lrange $time $first $last] [lrange $values $first $last]]
+}
+
+# Return the last span seconds of the record. A record short by up to 1% is
+# accepted because decks may drop the first sample of the saved interval.
+proc meas::last_window {time values span} {
+    set start [lindex $time 0]
+    set stop [lindex $time end]
+    if {$stop - $start < 0.99 * $span} {
+        error [format "record of %.3f ns is shorter than the %.3f ns needed" \
+            [expr {($stop - $start) * 1e9}] [expr {$span * 1e9}]]
+    }
+    return [window $time $values [expr {$stop - $span}] $stop]
+}
+
+# Crossings and cycles
+
+# Return the index of the sample that starts each rising crossing. A sample
+# lying exactly on the level keeps the previous side, so touching the level
+# and turning back is not a crossing.
+proc meas::crossing_segments {values level} {
+    set segments {}
+    set side unknown
+    set last_below -1
+    set index 0
+    foreach value $values {
+        if {$value < $level} {
+            set side below
+            set last_below $index
+        } elseif {$value > $level} {
+            if {$side eq "below"} {
+                lappend segments $last_below
+            }
+            set side above
+        }
+        incr index
+    }
+    return $segments
+}
+
+proc meas::rising_crossings {time values {level 0.0}} {
+    check_pair $time $values
+    set level [number level $level]
+    set crossings {}
+    foreach index [crossing_segments $values $level] {
+        set t0 [lindex $time $index]
+        set t1 [lindex $time $index+1]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        lappend crossings [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    }
+    return $crossings
+}
+
+# Peak-to-peak of every complete cycle between successive rising crossings
+proc meas::cycle_spans {time values} {
+    check_pair $time $values
+    set segments [crossing_segments $values 0.0]
+    set spans {}
+    foreach start [lrange $segments 0 end-1] stop [lrange $segments 1 end] {
+        set cycle [lrange $values $start+1 $stop]
+        lappend spans [expr {[tcl::mathfunc::max {*}$cycle] - [tcl::mathfunc::min {*}$cycle]}]
+    }
+    return $spans
+}
+
+proc meas::complete_cycles {time values} {
+    set spans [cycle_spans $time $values]
+    if {[llength $spans] < 2} {
+        error "[llength $spans] complete cycles found, at least 2 are needed"
+    }
+    return $spans
+}
+
+# Waveform figures
+
+proc meas::frequency {time values} {
+    set crossings [rising_crossings $time $values]
+    set count [llength $crossings]
+    if {$count < 3} {
+        error "$count rising crossings found, at least 3 are needed for a frequency"
+    }
+    return [expr {($count - 1) / ([lindex $crossings end] - [lindex $crossings 0])}]
+}
+
+proc meas::amplitude {time values} {
+    return [expr {[mean [complete_cycles $time $values]] / 2.0}]
+}
+
+proc meas::swing_pp {time values} {
+    return [tcl::mathfunc::min {*}[complete_cycles $time $values]]
+}
+
+# Amplitude and frequency of vtank in each of the last two windows must agree
+# before the reading is taken.
+proc meas::settled_reading {wave args} {
+    set options [dict create -window 10e-9 -amp_tol 0.01 -freq_tol 0.5e6]
+    if {[llength $args] % 2} {
+        error "settled_reading options must come in pairs: '$args'"
+    }
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "settled_reading has no option $key (options: [dict keys $options])"
+        }
+        dict set options $key [number $key $value]
+    }
+    set span [dict get $options -window]
+    if {$span <= 0} {
+        error "settled_reading window must be positive, got $span"
+    }
+
+    set time [column $wave time]
+    set vtank [column $wave vtank]
+    set vout [column $wave vout]
+
+    # Measure both windows
+    lassign [last_window $time $vtank [expr {2.0 * $span}]] times values
+    set middle [expr {[lindex $time end] - $span}]
+    foreach part {early late} from [list [lindex $times 0] $middle] to [list $middle [lindex $times end]] {
+        lassign [window $times $values $from $to] part_time part_values
+        if {[catch {
+            dict set reading $part freq [frequency $part_time $part_values]
+            dict set reading $part amp [amplitude $part_time $part_values]
+        } message]} {
+            error [format "vtank in the window from %.3f to %.3f ns: %s" \
+                [expr {$from * 1e9}] [expr {$to * 1e9}] $message]
+        }
+    }
+
+    # Compare them
+    set amp_early [dict get $reading early amp]
+    set amp_late [dict get $reading late amp]
+    set amp_change [expr {abs($amp_late - $amp_early) / $amp_late}]
+    if {$amp_change > [dict get $options -amp_tol]} {
+        error [format "unsettled: vtank amplitude moved by %.3f%% (%.4f V to %.4f V) between the last two %.3g ns windows" \
+            [expr {$amp_change * 100.0}] $amp_early $amp_late [expr {$span * 1e9}]]
+    }
+    set freq_early [dict get $reading early freq]
+    set freq_late [dict get $reading late freq]
+    if {abs($freq_late - $freq_early) > [dict get $options -freq_tol]} {
+        error [format "unsettled: frequency moved by %.3f MHz (%.3f MHz to %.3f MHz) between the last two %.3g ns windows" \
+            [expr {($freq_late - $freq_early) / 1e6}] [expr {$freq_early / 1e6}] \
+            [expr {$freq_late / 1e6}] [expr {$span * 1e9}]]
+    }
+
+    # Read the whole record
+    set result [dict create]
+    foreach {key command signal} [list freq frequency vtank amp amplitude vtank swing_pp swing_pp vout] {
+        if {[catch {dict set result $key [$command $time [set $signal]]} message]} {
+            error "$signal over the record: $message"
+        }
+    }
+    return $result
+}
+
+proc meas::enable_time {wave} {
+    set time [column $wave time]
+    set enable [column $wave en]
+    set final [lindex $enable end]
+    if {$final <= 0} {
+        error "en ends at $final V, so the oscillator is never enabled"
+    }
+    set crossings [rising_crossings $time $enable [expr {$final / 2.0}]]
+    if {![llength $crossings]} {
+        error "en never rises through half its final value of $final V"
+    }
+    return [lindex $crossings 0]
+}
+
+proc meas::settle_error {wave t_enable {after 100e-9} {final 20e-9}} {
+    set time [column $wave time]
+    set vtank [column $wave vtank]
+    set t_enable [number t_enable $t_enable]
+    set after [number after $after]
+    set final [number final $final]
+    set moment [expr {$t_enable + $after}]
+    if {$moment < [lindex $time 0] || $moment > [lindex $time end]} {
+        error [format "settling point at %.3f ns is outside the record (%.3f to %.3f ns)" \
+            [expr {$moment * 1e9}] [expr {[lindex $time 0] * 1e9}] [expr {[lindex $time end] * 1e9}]]
+    }
+
+    # Amplitude near the settling point
+    lassign [window $time $vtank [expr {$moment - 2e-9}] [expr {$moment + 2e-9}]] times values
+    set spans [cycle_spans $times $values]
+    if {![llength $spans]} {
+        error [format "no complete vtank cycle within 2 ns of %.3f ns" [expr {$moment * 1e9}]]
+    }
+    set early [expr {[mean $spans] / 2.0}]
+
+    # Final amplitude
+    lassign [last_window $time $vtank $final] times values
+    if {[catch {amplitude $times $values} late]} {
+        error "vtank over the last [format %.3g [expr {$final * 1e9}]] ns: $late"
+    }
+    return [expr {abs($early - $late) / $late * 100.0}]
+}
+
+# Tuning figures
+
+proc meas::kvco {f_low f_high v_low v_high} {
+    foreach name {f_low f_high v_low v_high} {
+        set $name [number $name [set $name]]
+    }
+    if {$v_high == $v_low} {
+        error "kvco needs two different tuning voltages, both are $v_low V"
+    }
+    return [expr {($f_high - $f_low) / ($v_high - $v_low)}]
+}
+
+proc meas::range_bounds {pair code} {
+    if {[llength $pair] != 2} {
+        error "range of code $code is not a pair of frequencies: '$pair'"
+    }
+    lassign $pair a b
+    set a [number "range of code $code" $a]
+    set b [number "range of code $code" $b]
+    return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+}
+
+# The depth is piecewise linear in f and only bends where a range peaks or
+# two ranges meet, so its minimum lies on one of the candidates below.
+proc meas::coverage_margin {ranges {fmin 2380e6} {fmax 2500e6}} {
+    set fmin [number fmin $fmin]
+    set fmax [number fmax $fmax]
+    if {$fmin >= $fmax} {
+        error "coverage band is empty ($fmin to $fmax Hz)"
+    }
+    if {![llength $ranges]} {
+        error "coverage needs at least one range"
+    }
+    set lows {}
+    set highs {}
+    set code 0
+    foreach pair $ranges {
+        lassign [range_bounds $pair $code] low high
+        lappend lows $low
+        lappend highs $high
+        incr code
+    }
+
+    # Collect the candidates
+    set candidates [list $fmin $fmax {*}$lows {*}$highs]
+    foreach low $lows {
+        foreach high $highs {
+            lappend candidates [expr {($low + $high) / 2.0}]
+        }
+    }
+
+    # Find the shallowest
+    set margin {}
+    foreach f $candidates {
+        if {$f < $fmin || $f > $fmax} {
+            continue
+        }
+        set depth {}
+        foreach low $lows high $highs {
+            set reach [expr {min($f - $low, $high - $f)}]
+            if {$depth eq "" || $reach > $depth} {
+                set depth $reach
+            }
+        }
+        if {$margin eq "" || $depth < $margin} {
+            set margin $depth
+        }
+    }
+    return $margin
+}
+
+proc meas::step_ratios {ranges} {
+    if {[llength $ranges] < 2} {
+        error "step ratios need at least two ranges, got [llength $ranges]"
+    }
+    set centers {}
+    set widths {}
+    set code 0
+    foreach pair $ranges {
+        lassign [range_bounds $pair $code] low high
+        if {$high == $low} {
+            error "range of code $code has zero width"
+        }
+        lappend centers [expr {($low + $high) / 2.0}]
+        lappend widths [expr {$high - $low}]
+        incr code
+    }
+    set ratios {}
+    for {set code 0} {$code < [llength $ranges] - 1} {incr code} {
+        set step [expr {[lindex $centers $code] - [lindex $centers $code+1]}]
+        set width [expr {min([lindex $widths $code], [lindex $widths $code+1])}]
+        lappend ratios [expr {$step / $width}]
+    }
+    return $ratios
+}
+
+# Phase noise
+
+# Return the tank and frequency-noise terms of L(df) as plain ratios
+proc meas::phase_noise_terms {si rp q f0 v0 df svn kv} {
+    foreach name {si rp q f0 v0 df} {
+        set value [number $name [set $name]]
+        if {$value <= 0} {
+            error "phase noise needs a positive $name, got $value"
+        }
+        set $name $value
+    }
+    set svn [number svn $svn]
+    set kv [number kv $kv]
+    if {$svn < 0} {
+        error "phase noise needs a non-negative svn, got $svn"
+    }
+    set tank [expr {$si * $rp**2 * ($f0 / (2.0 * $q * $df))**2 / $v0**2}]
+    set sfm [expr {$svn * $kv**2}]
+    set fm [expr {$sfm / (2.0 * $df**2)}]
+    return [dict create tank $tank fm $fm]
+}
+
+proc meas::phase_noise {si rp q f0 v0 df svn kv} {
+    set terms [phase_noise_terms $si $rp $q $f0 $v0 $df $svn $kv]
+    return [expr {10.0 * log10([dict get $terms tank] + [dict get $terms fm])}]
+}
+
+# Post scripts
+
+proc meas::run_folder {arguments} {
+    if {[llength $arguments]} {
+        set folder [lindex $arguments 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        error "no run folder, set SIGNOFF_DIR or give the folder as argument"
+    }
+    if {![file isdirectory $folder]} {
+        error "run folder $folder does not exist"
+    }
+    return $folder
+}
+
+proc meas::figure {name value} {
+    puts "$name = [format %.9g $value]"
+}
+
+# Run a post script body. Any failure becomes a single error line and exit
+# status 1, so the sign-off rejects the run instead of missing a figure.
+proc meas::run_post {command args} {
+    if {[catch {uplevel #0 [list $command {*}$args]} message]} {
+        puts "error: [string trim [regsub -all {\s+} $message " "]]"
+        flush stdout
+        exit 1
+    }
+    flush stdout
+    exit 0
+}

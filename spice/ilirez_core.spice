@@ -1,0 +1,34 @@
+* Ilirez VCO core
+
+.subckt ilirez_core vdd vss ibias en b3 b2 b1 b0 vtune tank_p tank_n out_p out_n
+
+* leaf cells
+xload tank_p tank_n ilirez_mimload
+xpair tp_pair tn_pair tail vdd vss ilirez_pair
+xvar tp_var tn_var vtune vref b3 vdd vss ilirez_varactor
+xbank tp_bank tn_bank b0 b1 b2 b3 vdd vss ilirez_bank
+xbuf tp_buf tn_buf out_p out_n btail vdd vss ilirez_buffer
+xtail ibias en tail btail vref vdd vss ilirez_tail
+
+* Estimated wiring until the core is drawn. Tank branches are met4 from the line
+* attach point, where the MIM load sits, to each leaf.
+rwire_pp tank_p tp_pair sky130_fd_pr__res_generic_m4 w=10 l=40
+rwire_pn tank_n tn_pair sky130_fd_pr__res_generic_m4 w=10 l=40
+rwire_vp tank_p tp_var sky130_fd_pr__res_generic_m4 w=10 l=60
+rwire_vn tank_n tn_var sky130_fd_pr__res_generic_m4 w=10 l=60
+rwire_bp tank_p tp_bank sky130_fd_pr__res_generic_m4 w=10 l=60
+rwire_bn tank_n tn_bank sky130_fd_pr__res_generic_m4 w=10 l=60
+rwire_op tank_p tp_buf sky130_fd_pr__res_generic_m4 w=2 l=40
+rwire_on tank_n tn_buf sky130_fd_pr__res_generic_m4 w=2 l=40
+
+* Estimated wire capacitance to the substrate, in fF
+cwire_tp tank_p vss 40f
+cwire_tn tank_n vss 40f
+cwire_op out_p vss 15f
+cwire_on out_n vss 15f
+cwire_tail tail vss 20f
+cwire_btail btail vss 10f
+cwire_vref vref vss 10f
+cwire_ibias ibias vss 10f
+
+.ends ilirez_core

@@ -1,0 +1,586 @@
+# Measurement procedure tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure -verbose {pass body error skip}
+::tcltest::configure {*}$argv
+
+set test_dir [file dirname [file normalize [info script]]]
+set root [file dirname $test_dir]
+set cases [file join $test_dir cases]
+set scratch [file join $root build test meas]
+source [file join $root meas meas.tcl]
+
+file delete -force $scratch
+file mkdir $scratch
+
+set two_pi [expr {2.0 * acos(-1.0)}]
+
+# Tolerance matching
+
+# The expected result is a relative tolerance followed by the expected values
+proc within_match {expected actual} {
+    set tolerance [lindex $expected 0]
+    set values [lrange $expected 1 end]
+    if {[llength $values] != [llength $actual]} {
+        return 0
+    }
+    foreach value $values got $actual {
+        if {![string is double -strict $got]} {
+            return 0
+        }
+        if {abs($got - $value) > $tolerance * abs($value)} {
+            return 0
+        }
+    }
+    return 1
+}
+::tcltest::customMatch within within_match
+
+# Wave generation
+
+# Sample every column formula (an expr of t) from 0 to stop
+proc make_wave {stop step columns} {
+    set count [expr {int(round($stop / $step))}]
+    set wave [dict create time {}]
+    set lambdas {}
+    foreach {name formula} $columns {
+        dict set wave $name {}
+        lappend lambdas $name [list t [list expr $formula]]
+    }
+    for {set index 0} {$index <= $count} {incr index} {
+        set t [expr {$index * $step}]
+        dict lappend wave time $t
+        foreach {name lambda} $lambdas {
+            dict lappend wave $name [apply $lambda $t]
+        }
+    }
+    return $wave
+}
+
+# Write a wave as ngspice wrdata does
+proc write_wave {path wave} {
+    set channel [open $path w]
+    puts $channel [join [dict keys $wave] "                 "]
+    set columns [dict values $wave]
+    set count [llength [lindex $columns 0]]
+    for {set index 0} {$index < $count} {incr index} {
+        set line ""
+        foreach column $columns {
+            append line [format "  %.9e" [lindex $column $index]]
+        }
+        puts $channel $line
+    }
+    close $channel
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc fresh_folder {name} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc sine {amp freq {delay 0.0}} {
+    return "$amp * sin($::two_pi * $freq * (\$t - $delay))"
+}
+
+# Post script runs
+
+# Run a post script from the repository root and return its exit status and output
+proc run_post {script args} {
+    set here [pwd]
+    cd $::root
+    set status [catch {
+        exec [info nameofexecutable] [file join meas $script] {*}$args 2>@1
+    } output options]
+    cd $here
+    set code 0
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
+            error "$script did not run: $output"
+        }
+        set code [lindex $errorcode 2]
+    }
+    return [list $code $output]
+}
+
+proc figures {output} {
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            lappend result $name $value
+        }
+    }
+    return $result
+}
+
+proc figure_names {output} {
+    return [lmap {name value} [figures $output] {set name}]
+}
+
+proc figure_values {output wanted} {
+    set values {}
+    foreach {name value} [figures $output] {
+        if {$name eq $wanted} {
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+# Lines that the sign-off would misread as a figure or as a failure
+proc stray_lines {output} {
+    set stray {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line]} {
+            continue
+        }
+        if {[string match "* = *" $line] || [regexp {Error|ERROR|error:|Fatal} $line]} {
+            lappend stray $line
+        }
+    }
+    return $stray
+}
+
+proc error_lines {output} {
+    return [lsearch -all -inline -glob [split $output \n] "error:*"]
+}
+
+# Reading waves
+
+test read_wave-1.1 {ngspice file gives its columns} -body {
+    set wave [meas::read_wave [file join $cases meas_sine.dat]]
+    list [dict keys $wave] [llength [dict get $wave time]] [lindex [dict get $wave time] 1]
+} -result {{time vtank} 500 5e-12}
+
+test read_wave-1.2 {missing file fails} -body {
+    meas::read_wave [file join $cases meas_absent.dat]
+} -returnCodes error -match glob -result {*meas_absent.dat: no such file}
+
+test read_wave-1.3 {empty file fails} -body {
+    meas::read_wave [file join $cases meas_empty.dat]
+} -returnCodes error -match glob -result {*meas_empty.dat: empty file}
+
+test read_wave-1.4 {garbled number fails} -body {
+    meas::read_wave [file join $cases meas_garbled.dat]
+} -returnCodes error -match glob -result {*meas_garbled.dat line 6: column vout is not a number: '-4.0000x0000e-01'}
+
+test read_wave-1.5 {ragged row fails} -body {
+    meas::read_wave [file join $cases meas_ragged.dat]
+} -returnCodes error -match glob -result {*meas_ragged.dat line 8: ragged row with 2 fields, header has 3}
+
+test read_wave-1.6 {file without header fails} -body {
+    meas::read_wave [file join $cases meas_noheader.dat]
+} -returnCodes error -match glob -result {*no header line*}
+
+test read_wave-1.7 {short file fails} -body {
+    meas::read_wave [file join $cases meas_short.dat]
+} -returnCodes error -match glob -result {*only 5 data rows*}
+
+test read_wave-1.8 {time going back fails} -body {
+    meas::read_wave [file join $cases meas_backtime.dat]
+} -returnCodes error -match glob -result {*time does not increase at data row 8*}
+
+test read_wave-1.9 {duplicate column names fail} -body {
+    meas::read_wave [file join $cases meas_dupname.dat]
+} -returnCodes error -match glob -result {*duplicate column names*}
+
+test read_wave-1.10 {hex and NaN are not numbers} -body {
+    list [meas::is_number 0x10] [meas::is_number nan] [meas::is_number 1e400] \
+        [meas::is_number -2.5e-3] [meas::number value 0010]
+} -result {0 0 0 1 10.0}
+
+# Crossings
+
+test crossings-1.1 {only rising edges of a falling then rising signal} -body {
+    set wave [meas::read_wave [file join $cases meas_updown.dat]]
+    meas::rising_crossings [dict get $wave time] [dict get $wave vtank]
+} -match within -result {1e-9 3e-9 7e-9}
+
+test crossings-1.2 {crossings through a level} -body {
+    set wave [meas::read_wave [file join $cases meas_updown.dat]]
+    meas::rising_crossings [dict get $wave time] [dict get $wave vtank] 0.5
+} -match within -result {1e-9 3.5e-9 7.5e-9}
+
+test crossings-1.3 {touching the level is not a crossing} -body {
+    meas::rising_crossings {0 1 2 3 4 5 6} {1 0 1 0 -1 0 1}
+} -match within -result {1e-12 5.0}
+
+test crossings-1.4 {uneven steps are interpolated} -body {
+    meas::rising_crossings {0 1 4 5} {-1 -1 2 3}
+} -match within -result {1e-12 2.0}
+
+# Frequency and amplitude
+
+test sine-1.1 {frequency of a known sine} -body {
+    set wave [meas::read_wave [file join $cases meas_sine.dat]]
+    meas::frequency [dict get $wave time] [dict get $wave vtank]
+} -match within -result {1e-4 2.437e9}
+
+test sine-1.2 {amplitude of a known sine} -body {
+    set wave [meas::read_wave [file join $cases meas_sine.dat]]
+    meas::amplitude [dict get $wave time] [dict get $wave vtank]
+} -match within -result {1e-3 0.412}
+
+test sine-1.3 {peak-to-peak of a known sine} -body {
+    set wave [meas::read_wave [file join $cases meas_sine.dat]]
+    meas::swing_pp [dict get $wave time] [dict get $wave vtank]
+} -match within -result {1e-3 0.824}
+
+test sine-1.4 {amplitude averages cycles, swing takes the smallest} -body {
+    set wave [make_wave 4.3e-9 5e-12 [list vtank "(\$t < 1.5e-9 ? 1.0 : 0.5) * sin($two_pi * 1e9 * (\$t - 0.5e-9))"]]
+    set time [dict get $wave time]
+    set vtank [dict get $wave vtank]
+    list [meas::amplitude $time $vtank] [meas::swing_pp $time $vtank]
+} -match within -result {1e-6 0.666666667 1.0}
+
+test sine-1.5 {frequency needs three crossings} -body {
+    set wave [make_wave 1.2e-9 5e-12 [list vtank [sine 1.0 2e9]]]
+    meas::frequency [dict get $wave time] [dict get $wave vtank]
+} -returnCodes error -match glob -result {2 rising crossings found, at least 3*}
+
+test sine-1.6 {amplitude needs two complete cycles} -body {
+    set wave [make_wave 1.2e-9 5e-12 [list vtank [sine 1.0 2e9]]]
+    meas::amplitude [dict get $wave time] [dict get $wave vtank]
+} -returnCodes error -match glob -result {1 complete cycles found, at least 2*}
+
+# Coverage
+
+test coverage-1.1 {covered band with a known margin} -body {
+    meas::coverage_margin {{2360e6 2450e6} {2420e6 2520e6}}
+} -match within -result {1e-9 15e6}
+
+test coverage-1.2 {gap gives a negative margin} -body {
+    meas::coverage_margin {{2380e6 2440e6} {2450e6 2500e6}}
+} -match within -result {1e-9 -5e6}
+
+test coverage-1.3 {band edge not reached} -body {
+    meas::coverage_margin {{2390e6 2460e6} {2440e6 2510e6}}
+} -match within -result {1e-9 -10e6}
+
+test coverage-1.4 {unequal ranges in both orders} -body {
+    set ranges {{2370e6 2470e6} {2465e6 2490e6} {2480e6 2510e6}}
+    list [meas::coverage_margin $ranges] [meas::coverage_margin [lreverse $ranges]]
+} -match within -result {1e-9 2.5e6 2.5e6}
+
+test coverage-1.5 {narrow range inside a wide one} -body {
+    list [meas::coverage_margin {{2400e6 2410e6} {2370e6 2510e6}}] \
+        [meas::coverage_margin {{2370e6 2510e6} {2400e6 2410e6}}]
+} -match within -result {1e-9 10e6 10e6}
+
+test coverage-1.6 {pairs given reversed} -body {
+    list [meas::coverage_margin {{2460e6 2370e6} {2510e6 2450e6}}] \
+        [meas::coverage_margin {{2370e6 2460e6} {2450e6 2510e6}}]
+} -match within -result {1e-9 5e6 5e6}
+
+test coverage-1.7 {band given explicitly} -body {
+    meas::coverage_margin {{2370e6 2460e6}} 2400e6 2450e6
+} -match within -result {1e-9 10e6}
+
+test coverage-1.8 {no ranges fail} -body {
+    meas::coverage_margin {}
+} -returnCodes error -match glob -result {*at least one range*}
+
+# Tuning gain and steps
+
+test kvco-1.1 {known gain} -body {
+    meas::kvco 2400e6 2470e6 0.2 1.6
+} -match within -result {1e-12 50e6}
+
+test kvco-1.2 {falling curve gives a negative gain} -body {
+    meas::kvco 2470e6 2400e6 0.2 1.6
+} -match within -result {1e-12 -50e6}
+
+test kvco-1.3 {equal voltages fail} -body {
+    meas::kvco 2400e6 2470e6 0.9 0.9
+} -returnCodes error -match glob -result {*two different tuning voltages*}
+
+test steps-1.1 {step ratios with a known answer} -body {
+    meas::step_ratios {{2500e6 2440e6} {2450e6 2410e6} {2430e6 2370e6}}
+} -match within -result {1e-12 1.0 0.75}
+
+test steps-1.2 {rising centers give a negative ratio} -body {
+    meas::step_ratios {{2400e6 2440e6} {2490e6 2450e6}}
+} -match within -result {1e-12 -1.25}
+
+test steps-1.3 {zero width fails} -body {
+    meas::step_ratios {{2500e6 2440e6} {2450e6 2450e6}}
+} -returnCodes error -match glob -result {range of code 1 has zero width}
+
+# Phase noise
+
+# Tank term with si 1e-22 A^2/Hz, rp 500 ohm, q 10, f0 2.4 GHz, v0 0.6 V, df 1 MHz:
+# f0 / (2 q df) is 120, so 1e-22 * 500^2 * 120^2 / 0.6^2 is 2.5e-17 * 14400 / 0.36,
+# which is 1e-12, and L is -120 dBc/Hz.
+test noise-1.1 {hand-computed tank term} -body {
+    meas::phase_noise 1e-22 500 10 2.4e9 0.6 1e6 0 1e8
+} -match within -result {1e-9 -120.0}
+
+# Frequency noise alone with svn 1e-16 V^2/Hz and kv 100 MHz/V: sfm is
+# 1e-16 * 1e16, which is 1 Hz^2/Hz, over 2 * (1e6)^2 gives 5e-13, so L is
+# 10 log10(5e-13), which is -123.0103 dBc/Hz. The tank term is 1e-30 here.
+test noise-1.2 {frequency-noise term alone} -body {
+    list [meas::phase_noise 1e-40 500 10 2.4e9 0.6 1e6 1e-16 1e8] \
+        [meas::phase_noise 1e-40 500 10 2.4e9 0.6 1e6 1e-16 -1e8]
+} -match within -result {1e-6 -123.0103 -123.0103}
+
+# Both terms add to 1.5e-12, which is -118.2391 dBc/Hz
+test noise-1.3 {both terms add} -body {
+    meas::phase_noise 1e-22 500 10 2.4e9 0.6 1e6 1e-16 1e8
+} -match within -result {1e-6 -118.2391}
+
+test noise-1.4 {non-positive inputs fail} -body {
+    set good {1e-22 500 10 2.4e9 0.6 1e6 1e-16 1e8}
+    set codes {}
+    for {set index 0} {$index < 6} {incr index} {
+        foreach bad {0 -1} {
+            lappend codes [catch {meas::phase_noise {*}[lreplace $good $index $index $bad]}]
+        }
+    }
+    lappend codes [catch {meas::phase_noise {*}[lreplace $good 6 6 -1e-18]}]
+    lappend codes [catch {meas::phase_noise {*}$good}]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 0}
+
+test noise-1.5 {message names the input} -body {
+    meas::phase_noise 1e-22 500 0 2.4e9 0.6 1e6 0 1e8
+} -returnCodes error -result {phase noise needs a positive q, got 0.0}
+
+# Settled readings
+
+test settle-1.1 {settled sine passes} -body {
+    set wave [make_wave 20e-9 5e-12 [list vtank [sine 0.5 2.4e9] vout [sine 0.8 2.4e9 0.1e-9]]]
+    set path [file join $scratch settled.dat]
+    write_wave $path $wave
+    set reading [meas::settled_reading [meas::read_wave $path]]
+    list [dict get $reading freq] [dict get $reading amp] [dict get $reading swing_pp]
+} -match within -result {1e-3 2.4e9 0.5 1.6}
+
+test settle-1.2 {settled frequency is exact} -body {
+    set wave [make_wave 20e-9 5e-12 [list vtank [sine 0.5 2.4e9] vout [sine 0.8 2.4e9]]]
+    dict get [meas::settled_reading $wave] freq
+} -match within -result {1e-6 2.4e9}
+
+test settle-1.3 {growing amplitude is unsettled} -body {
+    set wave [make_wave 20e-9 5e-12 [list \
+        vtank "0.5 * (1.0 + 0.03 * \$t / 20e-9) * sin($two_pi * 2.4e9 * \$t)" \
+        vout [sine 0.8 2.4e9]]]
+    meas::settled_reading $wave
+} -returnCodes error -match glob -result {unsettled: vtank amplitude moved by 1.4*}
+
+test settle-1.4 {looser tolerance accepts the growing amplitude} -body {
+    set wave [make_wave 20e-9 5e-12 [list \
+        vtank "0.5 * (1.0 + 0.03 * \$t / 20e-9) * sin($two_pi * 2.4e9 * \$t)" \
+        vout [sine 0.8 2.4e9]]]
+    dict get [meas::settled_reading $wave -amp_tol 0.02] amp
+} -match within -result {2e-3 0.5075}
+
+test settle-1.5 {drifting frequency is unsettled} -body {
+    set wave [make_wave 20e-9 5e-12 [list \
+        vtank "0.5 * sin($two_pi * (2.4e9 * \$t + 0.5 * 2e6 / 20e-9 * \$t * \$t))" \
+        vout [sine 0.8 2.4e9]]]
+    meas::settled_reading $wave
+} -returnCodes error -match glob -result {unsettled: frequency moved by*}
+
+test settle-1.6 {short record fails} -body {
+    set wave [make_wave 12e-9 5e-12 [list vtank [sine 0.5 2.4e9] vout [sine 0.8 2.4e9]]]
+    meas::settled_reading $wave
+} -returnCodes error -match glob -result {record of 12.000 ns is shorter*}
+
+test settle-1.7 {missing column fails} -body {
+    set wave [make_wave 20e-9 5e-12 [list vtank [sine 0.5 2.4e9]]]
+    meas::settled_reading $wave
+} -returnCodes error -match glob -result {no column vout*}
+
+test settle-1.8 {unknown option fails} -body {
+    meas::settled_reading {} -span 10e-9
+} -returnCodes error -match glob -result {settled_reading has no option -span*}
+
+# Start-up
+
+# The overshoot 2 exp(-100/25) is 3.663% of the final amplitude at 100 ns. The
+# cycles are centred on the settling point, so averaging over them adds only
+# about 0.05%.
+test startup-1.1 {settle error of an exponential envelope} -body {
+    set envelope "(\$t < 10e-9 ? 3.0 : 1.0 + 2.0 * exp(-(\$t - 10e-9) / 25e-9))"
+    set wave [make_wave 400e-9 10e-12 [list \
+        vtank "$envelope * sin($two_pi * 1e9 * (\$t - 0.5e-9))"]]
+    meas::settle_error $wave 10e-9
+} -match within -result {2e-3 3.6631}
+
+test startup-1.2 {settling point outside the record fails} -body {
+    set wave [make_wave 200e-9 10e-12 [list vtank [sine 1.0 1e9]]]
+    meas::settle_error $wave 150e-9
+} -returnCodes error -match glob -result {settling point at 250.000 ns is outside the record*}
+
+test startup-1.3 {no cycles at the settling point fails} -body {
+    set wave [make_wave 200e-9 10e-12 [list vtank "(\$t < 150e-9 ? 0.0 : 1.0) * sin($two_pi * 1e9 * \$t)"]]
+    meas::settle_error $wave 10e-9
+} -returnCodes error -match glob -result {no complete vtank cycle within 2 ns of 110.000 ns}
+
+test startup-1.4 {enable time at half the final level} -body {
+    set wave [make_wave 20e-9 10e-12 [list en "min(1.8, max(0.0, (\$t - 9.9e-9) * 1.8 / 0.2e-9))"]]
+    meas::enable_time $wave
+} -match within -result {1e-6 10e-9}
+
+test startup-1.5 {enable that never rises fails} -body {
+    set wave [make_wave 20e-9 10e-12 [list en 1.8]]
+    meas::enable_time $wave
+} -returnCodes error -match glob -result {en never rises*}
+
+# Value files
+
+test values-1.1 {names and values} -body {
+    set values [meas::read_values [file join $cases meas_values.txt]]
+    list [dict keys $values] [dict values $values]
+} -result {{vtune_lo vtune_hi codes} {0.2 1.6 16.0}}
+
+test values-1.2 {missing file fails} -body {
+    meas::read_values [file join $cases meas_absent.txt]
+} -returnCodes error -match glob -result {*meas_absent.txt: no such file}
+
+test values-1.3 {garbled line fails} -body {
+    meas::read_values [file join $cases meas_values_garbled.txt]
+} -returnCodes error -match glob -result {*line 2: expected 'name value', found 'vtune_hi 1.6 V'}
+
+test values-1.4 {non-numeric value fails} -body {
+    meas::read_values [file join $cases meas_values_nonnumeric.txt]
+} -returnCodes error -match glob -result {*line 2: value of codes is not a number: 'sixteen'}
+
+# Main post script
+
+set main_folder [fresh_folder main]
+write_wave [file join $main_folder main.dat] [make_wave 300e-9 10e-12 [list \
+    vtank "(\$t < 10e-9 ? 0.0 : 0.45 * (1.0 - exp(-(\$t - 10e-9) / 20e-9))) * sin($two_pi * 2.5e9 * (\$t - 0.2e-9))" \
+    en "min(1.8, max(0.0, (\$t - 9.9e-9) * 1.8 / 0.2e-9))"]]
+
+test main_post-1.1 {figures in order} -body {
+    lassign [run_post main_post.tcl $main_folder] code output
+    list $code [figure_names $output] [stray_lines $output]
+} -result {0 {freq_mhz amp_v settle_error_pct} {}}
+
+# The envelope is exp(-100/20) below final at 100 ns, 0.674%, raised about
+# 0.1% by averaging over the cycles around the settling point.
+test main_post-1.2 {figure values} -body {
+    lassign [run_post main_post.tcl $main_folder] code output
+    set figures [figures $output]
+    list [dict get $figures freq_mhz] [dict get $figures amp_v] [dict get $figures settle_error_pct]
+} -match within -result {2e-3 2500.0 0.45 0.6745}
+
+test main_post-1.3 {run folder from SIGNOFF_DIR} -setup {
+    set ::env(SIGNOFF_DIR) $main_folder
+} -body {
+    lassign [run_post main_post.tcl] code output
+    figure_values $output freq_mhz
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+} -match within -result {1e-4 2500.0}
+
+test main_post-1.4 {missing data file fails} -body {
+    lassign [run_post main_post.tcl [fresh_folder main_empty]] code output
+    list $code [llength [error_lines $output]] [figures $output]
+} -result {1 1 {}}
+
+test main_post-1.5 {no run folder fails} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    lassign [run_post main_post.tcl] code output
+    list $code [error_lines $output]
+} -cleanup {
+    array set ::env $saved
+} -result {1 {{error: no run folder, set SIGNOFF_DIR or give the folder as argument}}}
+
+# Tuning post script
+
+# Code c reaches 2460 - 50c MHz at vtune_lo and 2530 - 50c MHz at vtune_hi
+proc write_tuning {folder {growing {}}} {
+    write_text [file join $folder tuning_levels.txt] "vtune_lo 0.2\nvtune_hi 1.6\ncodes 3\n"
+    for {set code 0} {$code < 3} {incr code} {
+        foreach end {lo hi} offset {0 70} extra {0.0 0.01} {
+            set freq [expr {(2460.0 - 50.0 * $code + $offset) * 1e6}]
+            set vtank [sine 0.5 $freq]
+            if {"$code $end" eq $growing} {
+                set vtank "(1.0 + 0.03 * \$t / 20e-9) * $vtank"
+            }
+            set vout [sine [expr {0.3 + 0.02 * $code + $extra}] $freq 0.05e-9]
+            write_wave [file join $folder tuning_c${code}_${end}.dat] \
+                [make_wave 20e-9 5e-12 [list vtank $vtank vout $vout vref 0.9]]
+        }
+    }
+}
+
+set tuning_folder [fresh_folder tuning]
+write_tuning $tuning_folder
+
+test tuning_post-1.1 {figures in order} -body {
+    lassign [run_post tuning_post.tcl $tuning_folder] code output
+    list $code [figure_names $output] [stray_lines $output]
+} -result {0 {freq_lo_mhz freq_hi_mhz freq_lo_mhz freq_hi_mhz freq_lo_mhz freq_hi_mhz kvco_mhz_per_v kvco_mhz_per_v kvco_mhz_per_v swing_mvpp swing_mvpp swing_mvpp swing_mvpp swing_mvpp swing_mvpp step_range_ratio step_range_ratio coverage_margin_mhz} {}}
+
+test tuning_post-1.2 {frequencies} -body {
+    lassign [run_post tuning_post.tcl $tuning_folder] code output
+    lmap {name value} [figures $output] {
+        if {![string match freq_* $name]} continue
+        set value
+    }
+} -match within -result {1e-5 2460 2530 2410 2480 2360 2430}
+
+test tuning_post-1.3 {gains, swings, steps and coverage} -body {
+    lassign [run_post tuning_post.tcl $tuning_folder] code output
+    concat [figure_values $output kvco_mhz_per_v] [figure_values $output swing_mvpp] \
+        [figure_values $output step_range_ratio] [figure_values $output coverage_margin_mhz]
+} -match within -result {2e-3 50 50 50 600 620 640 660 680 700 0.714286 0.714286 10}
+
+test tuning_post-1.4 {unsettled code fails the run} -body {
+    set folder [fresh_folder tuning_unsettled]
+    write_tuning $folder {1 hi}
+    lassign [run_post tuning_post.tcl $folder] code output
+    list $code [error_lines $output] [figures $output]
+} -match glob -result {1 {{error: unsettled at code 1, hi end: vtank amplitude moved by*}} {}}
+
+test tuning_post-1.5 {missing data file fails} -body {
+    set folder [fresh_folder tuning_missing]
+    write_text [file join $folder tuning_levels.txt] "vtune_lo 0.2\nvtune_hi 1.6\ncodes 3\n"
+    lassign [run_post tuning_post.tcl $folder] code output
+    list $code [error_lines $output]
+} -match glob -result {1 {{error: *tuning_c0_lo.dat: no such file}}}
+
+test tuning_post-1.6 {missing levels file fails} -body {
+    lassign [run_post tuning_post.tcl [fresh_folder tuning_empty]] code output
+    list $code [error_lines $output]
+} -match glob -result {1 {{error: *tuning_levels.txt: no such file}}}
+
+# Noise post script
+
+set noise_folder [fresh_folder noise]
+write_text [file join $noise_folder noise_c2.txt] \
+    "# code 2\nsi 1e-22\nrp 500\nq 10\nf0 2.4e9\nv0 0.6\ndf 1e6\nsvn 0\nkv 1e8\n"
+write_text [file join $noise_folder noise_c10.txt] \
+    "si 1e-22\nrp 500\nq 10\nf0 2.4e9\nv0 0.6\ndf 1e6\nsvn 1e-16\nkv 1e8\n"
+
+test noise_post-1.1 {one figure per code in code order} -body {
+    lassign [run_post noise_post.tcl $noise_folder] code output
+    list $code [figure_values $output pn_dbc_hz] [llength [figures $output]] [stray_lines $output]
+} -match glob -result {0 {-120 -118.239*} 4 {}}
+
+test noise_post-1.2 {no noise file fails} -body {
+    lassign [run_post noise_post.tcl [fresh_folder noise_empty]] code output
+    list $code [error_lines $output]
+} -match glob -result {1 {{error: no noise_c<code>.txt file in *}}}
+
+test noise_post-1.3 {missing key fails} -body {
+    set folder [fresh_folder noise_short]
+    write_text [file join $folder noise_c0.txt] "si 1e-22\nrp 500\nq 10\nf0 2.4e9\nv0 0.6\ndf 1e6\nsvn 0\n"
+    lassign [run_post noise_post.tcl $folder] code output
+    list $code [error_lines $output] [figures $output]
+} -match glob -result {1 {{error: *noise_c0.txt has no kv}} {}}
+
+::tcltest::cleanupTests
