@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LINE := build/line/ilirez_line.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists line sim test check clean
+.PHONY: all netlists line sim test check clean plots crossings
 
 all: netlists line
 
@@ -42,3 +42,12 @@ check: all sim test
 
 clean:
 	rm -rf build
+
+# Datasheet plots, from the last sign-off run (needs gnuplot)
+plots:
+	tclsh doc/plots.tcl build/signoff/ilirez
+
+# Crossing corners, run once outside CI
+crossings: all
+	signoff sim benches/crossings.toml tuning negres \
+	    --corner ff_hot_low,ss_cold_passives_low,ff_hot_passives_high --samples 0

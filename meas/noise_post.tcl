@@ -34,7 +34,7 @@ proc noise_post {arguments} {
         set noise [meas::phase_noise {*}$inputs]
         set fm [dict get $terms fm]
         set fm_text [expr {$fm > 0 ? [format "%.2f dBc/Hz" [expr {10.0 * log10($fm)}]] : "none"}]
-        puts [format "code %d at %.3g MHz offset: tank %.2f dBc/Hz, frequency noise %s, total %.2f dBc/Hz" \
+        puts [format "code %d at %.3g MHz offset: tank %.2f dBc/Hz, frequency noise %s, phase-noise estimate %.2f dBc/Hz" \
             $code [expr {[lindex $inputs 5] / 1e6}] [expr {10.0 * log10([dict get $terms tank])}] $fm_text $noise]
         lappend results $noise
     }

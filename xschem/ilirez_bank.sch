@@ -5,18 +5,18 @@ V {}
 S {}
 E {}
 T {4-bit binary MIM bank} -160 -460 0 0 0.4 0.4 {}
-T {Each unit is two 7.5 um MIMs (about 118 fF each) in series with one switch across the tank} -160 -420 0 0 0.25 0.25 {}
-T {Switch 20/0.15 um: near 15 ohm on, so an on unit keeps a Q near 70 at 2.44 GHz} -160 -400 0 0 0.25 0.25 {}
+T {Each unit is two 7.85 um MIMs (about 129 fF each) in series with one switch across the tank} -160 -420 0 0 0.25 0.25 {}
+T {Switch 22/0.15 um: near 14 ohm on, so an on unit keeps a Q near 70 at 2.44 GHz} -160 -400 0 0 0.25 0.25 {}
 T {Bias resistors of about 46 kohm take the switch nodes to ground when on and to vdd when off,} -160 -380 0 0 0.25 0.25 {}
 T {which reverse-biases the junctions and lowers the off-state residue; they are far above the node reactance} -160 -360 0 0 0.25 0.25 {}
 T {Units are repeated instances, 1, 2, 4 and 8, so every unit gets its own mismatch} -160 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP0 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP0 W=7.85 L=7.85 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 0 -30 0 1 {name=lcp0a lab=tank_p}
 C {lab_pin.sym} 0 30 0 1 {name=lcp0b lab=x0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 0 0 0 {name=CN0 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 0 0 0 {name=CN0 W=7.85 L=7.85 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 150 -30 0 1 {name=lcn0a lab=tank_n}
 C {lab_pin.sym} 150 30 0 1 {name=lcn0b lab=y0}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MS0 L=0.15 W=20 nf=4 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MS0 L=0.15 W=22 nf=4 model=nfet_01v8}
 C {lab_pin.sym} 320 -30 0 1 {name=lms0d lab=x0}
 C {lab_pin.sym} 280 0 0 0 {name=lms0g lab=b0}
 C {lab_pin.sym} 320 30 0 1 {name=lms0s lab=y0}
@@ -39,13 +39,13 @@ C {lab_pin.sym} 820 30 0 1 {name=lmni0d lab=bb0}
 C {lab_pin.sym} 780 60 0 0 {name=lmni0g lab=b0}
 C {lab_pin.sym} 820 90 0 1 {name=lmni0s lab=vss}
 C {lab_pin.sym} 820 60 0 1 {name=lmni0b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CP1[1:0] W=7.5 L=7.5 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CP1[1:0] W=7.85 L=7.85 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 0 270 0 1 {name=lcp1a lab=tank_p}
 C {lab_pin.sym} 0 330 0 1 {name=lcp1b lab=x1[1:0]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 300 0 0 {name=CN1[1:0] W=7.5 L=7.5 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 300 0 0 {name=CN1[1:0] W=7.85 L=7.85 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 150 270 0 1 {name=lcn1a lab=tank_n}
 C {lab_pin.sym} 150 330 0 1 {name=lcn1b lab=y1[1:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MS1[1:0] L=0.15 W=20 nf=4 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MS1[1:0] L=0.15 W=22 nf=4 model=nfet_01v8}
 C {lab_pin.sym} 320 270 0 1 {name=lms1d lab=x1[1:0]}
 C {lab_pin.sym} 280 300 0 0 {name=lms1g lab=b1}
 C {lab_pin.sym} 320 330 0 1 {name=lms1s lab=y1[1:0]}
@@ -68,13 +68,13 @@ C {lab_pin.sym} 820 330 0 1 {name=lmni1d lab=bb1}
 C {lab_pin.sym} 780 360 0 0 {name=lmni1g lab=b1}
 C {lab_pin.sym} 820 390 0 1 {name=lmni1s lab=vss}
 C {lab_pin.sym} 820 360 0 1 {name=lmni1b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CP2[3:0] W=7.5 L=7.5 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CP2[3:0] W=7.85 L=7.85 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 0 570 0 1 {name=lcp2a lab=tank_p}
 C {lab_pin.sym} 0 630 0 1 {name=lcp2b lab=x2[3:0]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 600 0 0 {name=CN2[3:0] W=7.5 L=7.5 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 600 0 0 {name=CN2[3:0] W=7.85 L=7.85 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 150 570 0 1 {name=lcn2a lab=tank_n}
 C {lab_pin.sym} 150 630 0 1 {name=lcn2b lab=y2[3:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MS2[3:0] L=0.15 W=20 nf=4 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MS2[3:0] L=0.15 W=22 nf=4 model=nfet_01v8}
 C {lab_pin.sym} 320 570 0 1 {name=lms2d lab=x2[3:0]}
 C {lab_pin.sym} 280 600 0 0 {name=lms2g lab=b2}
 C {lab_pin.sym} 320 630 0 1 {name=lms2s lab=y2[3:0]}
@@ -97,13 +97,13 @@ C {lab_pin.sym} 820 630 0 1 {name=lmni2d lab=bb2}
 C {lab_pin.sym} 780 660 0 0 {name=lmni2g lab=b2}
 C {lab_pin.sym} 820 690 0 1 {name=lmni2s lab=vss}
 C {lab_pin.sym} 820 660 0 1 {name=lmni2b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CP3[7:0] W=7.5 L=7.5 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CP3[7:0] W=7.85 L=7.85 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 0 870 0 1 {name=lcp3a lab=tank_p}
 C {lab_pin.sym} 0 930 0 1 {name=lcp3b lab=x3[7:0]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 900 0 0 {name=CN3[7:0] W=7.5 L=7.5 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 900 0 0 {name=CN3[7:0] W=7.85 L=7.85 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 150 870 0 1 {name=lcn3a lab=tank_n}
 C {lab_pin.sym} 150 930 0 1 {name=lcn3b lab=y3[7:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=MS3[7:0] L=0.15 W=20 nf=4 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=MS3[7:0] L=0.15 W=22 nf=4 model=nfet_01v8}
 C {lab_pin.sym} 320 870 0 1 {name=lms3d lab=x3[7:0]}
 C {lab_pin.sym} 280 900 0 0 {name=lms3g lab=b3}
 C {lab_pin.sym} 320 930 0 1 {name=lms3s lab=y3[7:0]}

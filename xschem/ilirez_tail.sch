@@ -6,10 +6,10 @@ S {}
 E {}
 T {Tail and bias mirrors} -160 -460 0 0 0.4 0.4 {}
 T {One mirror unit is 30/0.5 um, so 100 uA leaves 0.12 V of saturation voltage at ss, -40 C} -160 -420 0 0 0.25 0.25 {}
-T {Core tail: 20 units for 2.0 mA. Buffer tail: 12 units for 1.2 mA. vref sink: one unit} -160 -400 0 0 0.25 0.25 {}
+T {Core tail: 24 units for 2.4 mA, for a start-up margin at ff, 85 C, 1.62 V. Buffer tail: 12 units for 1.2 mA. vref sink: one unit} -160 -400 0 0 0.25 0.25 {}
 T {Enable switches sit under the mirror sources, so the gate line never recharges at enable} -160 -380 0 0 0.25 0.25 {}
 T {The diode and the vref sink have always-on switches of the same density, to keep the ratio} -160 -360 0 0 0.25 0.25 {}
-T {RF (about 500 ohm) with the gate capacitance of 33 units (about 4 pF) filters the gate line near 50 MHz;} -160 -340 0 0 0.25 0.25 {}
+T {RF (about 500 ohm) with the gate capacitance of 37 units (about 4.5 pF) filters the gate line near 50 MHz;} -160 -340 0 0 0.25 0.25 {}
 T {a slower filter lets the tail ripple pump the gate line at start-up and the tail current settle for 100 ns} -160 -335 0 0 0.25 0.25 {}
 T {vref: a PMOS follower over 100 uA into 5 kohm of poly, about 1.1 V, stiff enough for the varactor gate charge} -160 -320 0 0 0.25 0.25 {}
 T {The vref branches are never switched, so vref stays up while en is low} -160 -300 0 0 0.25 0.25 {}
@@ -29,7 +29,7 @@ C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=RF W=1.41 L=1 model=res_high_po
 C {lab_pin.sym} 150 -30 0 1 {name=l9 lab=ibias}
 C {lab_pin.sym} 150 30 0 1 {name=l10 lab=ng}
 C {lab_pin.sym} 130 0 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MT[19:0] L=0.5 W=30 nf=3 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MT[23:0] L=0.5 W=30 nf=3 model=nfet_01v8}
 C {lab_pin.sym} 320 -30 0 1 {name=l12 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l13 lab=ng}
 C {lab_pin.sym} 320 30 0 1 {name=l14 lab=st}

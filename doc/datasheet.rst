@@ -1,0 +1,264 @@
+Ilirez datasheet
+================
+
+Ilirez is a 2.4 GHz ISM-band differential LC VCO in SKY130 for the
+synthesizer of a low-power radio. Its resonator is a shorted, tapered
+differential line loaded by a MIM capacitor. A complementary lvt
+cross-coupled pair restores the tank loss, a mirrored tail sets its current
+from a 100 uA reference, a MIM-coupled MOS varactor tunes finely and a 4-bit
+binary MIM bank selects the band. A CML buffer drives the clock input of the
+synthesizer's divide-by-2.
+
+Every figure in this datasheet comes from the sign-off run ``signoff run
+signoff/ilirez.toml`` of 2026-12-23, simulated on the schematic: leaf
+netlists from xschem with junction areas on every MOS and estimated wire
+loads in ``spice/ilirez_core.spice``. No layout is drawn yet, so no figure is
+from an extracted circuit, and the specification holds most rows on
+extracted transistors.
+
+Resonator
+---------
+
+The tank follows the capacitor-loaded tapered half-resonator of *60 GHz
+Tapered Transmission Line Resonators* (Marcu and Niknejad, section 2.3.3).
+At 60 GHz the line is a large part of a quarter wave and stores much of the
+tank's electric energy. At 2.44 GHz a quarter wave in oxide is about 15 mm,
+so only the inductive end of the line is kept, 25 degrees from the short,
+and the MIM load, the bank, the varactor and the devices carry the
+capacitance. The taper keeps the principle of section 2.1: wide conductors
+with a wide gap where the current peaks (at the short), narrow ones with a
+tight gap toward the tank, where the voltage peaks. Here the characteristic
+impedance therefore rises from 25 ohm at the short to 101 ohm at the tank
+end, the opposite of the 60 GHz optimum, because the line is only the
+inductor and electric energy in it works against its Q.
+
+The line is a bench model written by ``line/taper.tcl``: a 16-section RLGC
+ladder whose loss is scaled to give Q = 15.0 at 2.44 GHz and whose impedance
+is scaled to 1.6 nH there. Its values are the same at every corner. A uniform
+line of the same length, inductance and loss model reaches Q = 14.3. Against
+a lumped inductor the line scales all tuning by
+2/(1 + 2 theta / sin 2 theta) = 0.935.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - single supply
+   * - ibias
+     - input
+     - 100 uA sunk into the core
+     - reference current
+   * - en
+     - input
+     - CMOS
+     - high runs the VCO; low cuts the core and buffer tails
+   * - b3, b2, b1, b0
+     - input
+     - CMOS
+     - band code, b3 the MSB; a set bit adds capacitance
+   * - vtune
+     - input
+     - 0.3 to 1.3 V
+     - fine tuning; a higher voltage gives a higher frequency
+   * - tank_p, tank_n
+     - inout
+     - near vdd minus the PMOS gate drop
+     - line attach points
+   * - out_p, out_n
+     - output
+     - CML
+     - to the divider input
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - ilirez_pair
+     - NMOS 320/0.35 um and PMOS 240/0.35 um lvt cross-coupled pairs
+   * - ilirez_tail
+     - 30/0.5 um mirror units from ibias: 20 for the 2.0 mA core tail, 12 for
+       the 1.2 mA buffer tail, one for vref; enable switches under the tail
+       sources; vref from 100 uA into poly behind a PMOS follower and a
+       320 kHz RC filter
+   * - ilirez_varactor
+     - cap_var_lvt fingers of 2/0.18 um, 160 a side in the base and 50 in
+       the b3 segment, coupled to the tank by 2.5 pF of MIM a side and
+       biased at vref through 10 kohm; the b3 segment's wells go to vtune
+       when b3 is set and to vdd when it is clear
+   * - ilirez_bank
+     - 15 units of two 7.5 um MIMs and a 20/0.15 um switch, grouped 1, 2, 4
+       and 8, with 46 kohm bias resistors and a bit inverter per group
+   * - ilirez_mimload
+     - two 16.8 um MIMs anti-parallel across the tank
+   * - ilirez_buffer
+     - 24/0.15 um lvt NMOS pair with high-resistance poly loads
+
+Operating point
+---------------
+
+Figures at code 8 from the negres bench, at the enabled balanced point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tank common mode (V)
+     - 1.254
+     - 0.899
+     - 1.588
+   * - vref (V)
+     - 1.120
+     - 1.275
+     - 0.960
+   * - core capacitance at the tank ports, codes 0 to 15 (pF)
+     - 2.38 to 3.20
+     - 2.49 to 3.44
+     - 2.25 to 2.96
+   * - varactor Q at tune 0.3, 0.8, 1.3 V
+     - 29.6, 13.9, 42.9
+     - 32.1, 16.2, 41.4
+     - 30.7, 13.8, 46.7
+   * - tank Q, from the noise bench
+     - 10.2
+     - 10.1
+     - 10.0
+   * - tank parallel resistance (ohm)
+     - 237
+     - 227
+     - 239
+   * - lowest supply for a tail within 5% (V)
+     - 1.286
+     - 1.523
+     - 1.056
+
+vref follows the varactor's C-V step, which the kit moves by 0.11 V at the
+slow and fast corners, through the resistor corner and the follower's gate
+drop. The core capacitance is the whole capacitance at the tank ports, MIM
+load, bank, varactor and devices together.
+
+Tuning
+------
+
+.. image:: tuning.png
+
+The plot gives, for each code, the frequencies at vtune 0.3 V and 1.3 V,
+from the tuning bench. Every code and tune end starts from its own enabled
+balanced point with a seeded noise kick, and is read over the last 20 ns of
+70 ns. A reading fails when its amplitude moves by more than 1% or its
+frequency by more than 0.5 MHz between the last two 10 ns windows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - code 0, 0.3 to 1.3 V (MHz)
+     - 2588 to 2647
+     - 2560 to 2609
+     - 2613 to 2681
+   * - code 15, 0.3 to 1.3 V (MHz)
+     - 2261 to 2317
+     - 2207 to 2254
+     - 2311 to 2375
+   * - fine-tune gain over the codes (MHz/V)
+     - 51.3 to 63.3
+     - 43.0 to 53.6
+     - 59.1 to 72.5
+   * - coverage margin of 2380 to 2500 MHz (MHz)
+     - 14.5
+     - 9.4
+     - 19.3
+   * - largest code step over fine range
+     - 0.55
+     - 0.69
+     - 0.46
+   * - buffer swing, differential (mVpp)
+     - 1420 to 1533
+     - 1598 to 1757
+     - 1218 to 1308
+
+The gain steps up at code 8, where the b3 varactor segment joins the base.
+The step between codes 7 and 8 is the largest against the fine range
+because the segment is parked at vdd, slightly below its capacitance at
+1.3 V under the large signal.
+
+Start-up and power
+------------------
+
+.. image:: startup.png
+
+The main bench enables the VCO at 10 ns, at code 8 and 0.8 V, with a seeded
+white current across the tank sized from its equivalent noise current in
+``.noise``. The oscillation is full 20 ns after enable at every corner, and
+its amplitude 100 ns after enable is within 0.4% of the final value. The
+supply power of core, buffer and bias is 6.6 mW at tt (5.7 mW at ss_cold,
+7.6 mW at ff_hot).
+
+The frequency takes longer. At enable the tank common mode falls from vdd to
+its running value, and the step reaches the varactor gates through their
+coupling MIMs and the vref filter. That charge settles with a time constant
+near 1 us, so 300 ns after enable the frequency still lies some MHz from its
+final value. A synthesizer's loop tracks this, and the tuning figures above
+are taken from the enabled balanced point, so they do not include it.
+
+Phase noise estimate
+--------------------
+
+The phase noise is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in a transient:
+
+L(df) = 10 log10( S_i R_p^2 (f0 / (2 Q df))^2 / V0^2 + S_fm / (2 df^2) )
+
+S_i is 4kT/R_p plus the short-circuit noise current of the core at its
+balanced point from ``.noise`` at f0. R_p and Q come from the tank's AC
+admittance at the balanced point, its loss being the net conductance plus
+(gm_n + gm_p)/2. f0 and V0 come from a transient. S_fm is the ``.noise``
+voltage of one varactor gate at 1 MHz times the square of the large-signal
+tuning gain between 0.7 and 0.9 V. Taking the active noise at the balanced
+point, where every device conducts, and one gate's noise in place of the
+gates' common mode makes the estimate pessimistic. It leaves out flicker and
+tail-noise up-conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code 8, 1 MHz offset
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tank term (dBc/Hz)
+     - -123.6
+     - -125.5
+     - -121.8
+   * - frequency-noise term (dBc/Hz)
+     - -115.0
+     - -117.8
+     - -112.9
+   * - total (dBc/Hz)
+     - -114.4
+     - -117.1
+     - -112.4
+
+The worst of codes 0, 8 and 15 is -112.4 dBc/Hz at ff_hot, against the
+specification's -108 dBc/Hz. The stretch figure of -115 dBc/Hz at typical is
+missed by 0.6 dB. The frequency noise of the varactor bias dominates; a
+slower vref filter would lower it at the cost of a longer frequency settling
+after enable.

@@ -1,0 +1,104 @@
+# Ilirez
+
+Ilirez is a 2.4 GHz differential LC VCO in SKY130 for the synthesizer of a
+low-power radio transceiver. Its tank is a shorted, tapered differential line
+loaded by a MIM capacitor, the capacitor-loaded tapered half-resonator carried
+down from 60 GHz to the ISM band. A complementary lvt cross-coupled pair
+restores the tank loss, a mirrored tail sets its current from a 100 uA
+reference, an AC-coupled MOS varactor tunes finely over 0.3 to 1.3 V, a 4-bit
+binary MIM bank selects the band, and a CML buffer drives the clock input of
+a divide-by-2.
+
+```
+                          vdd
+                           |
+                  +--------+--------+
+                  |  ilirez_pair    |   PMOS pair on vdd, lvt, L 0.35 um
+   line           |  (cross-coupled)|
+ (bench model) ---+ tank_p   tank_n +--- ilirez_mimload
+                  |  NMOS pair, lvt |--- ilirez_bank <--- b3 b2 b1 b0
+                  +--------+--------+--- ilirez_varactor <--- vtune, b3, vref (MIM coupled)
+                           | tail
+                    ilirez_tail  <---- ibias 100 uA, en
+                           |                 (also feeds the buffer tail and vref)
+   tank_p, tank_n ---> ilirez_buffer (CML) ---> out_p, out_n ---> divider_load (bench)
+```
+
+## Results
+
+Every figure below is from the full sign-off run `signoff run
+signoff/ilirez.toml` of 2026-12-23, the command that `make check` and CI run,
+on the schematic (leaf netlists from xschem with junction areas and estimated
+wire loads; no layout is drawn yet). Worst over the corners tt, ss_cold
+(ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives
+low), and over the mismatch samples where a row has them.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | 2438.6 | MHz | tt | met, schematic |
+| Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | 2389.5 | MHz | ss_cold | met, schematic |
+| Coverage margin of 2380 to 2500 MHz | at least 0 | 9.35 | MHz | ss_cold | met, schematic |
+| Coverage margin, 5 mismatch samples | at least 0 | 14.05 | MHz | tt sample 1 | met, schematic |
+| Fine-tune gain, every code | 30 to 90 | 43.0 (low), 72.5 (high) | MHz/V | ss_cold, ff_hot | met, schematic |
+| Fine-tune gain, 5 mismatch samples | 30 to 90 | 50.3 (low), 64.6 (high) | MHz/V | tt samples | met, schematic |
+| Buffer swing into the divider input | at least 400 | 1218 | mVpp | ff_hot | met, schematic |
+| Negative conductance over tank loss | at least 2 | 2.11 | | ss_cold, 85 C, 1.62 V | met, schematic |
+| Same, 20 mismatch samples | at least 2 | 2.57 | | tt sample 11 | met, schematic |
+| Amplitude error 100 ns after enable | at most 10 | 0.39 | % | ff_hot | met, schematic |
+| Lowest supply keeping the tail within 5% | at most 1.62 | 1.523 | V | ss_cold | met, schematic |
+| Supply power of core, buffer and bias | at most 12 | 6.61 | mW | tt | met, schematic |
+| Phase noise at 1 MHz, estimate | at most -108 | -112.4 | dBc/Hz | ff_hot | met, schematic |
+| Phase noise at 1 MHz, estimate, stretch | at most -115 | -114.4 | dBc/Hz | tt | missed (stretch, gates nothing) |
+| Model frequency against the extracted circuit | at most 1 | | % | | not built, pending |
+
+The phase-noise figure is an estimate from `.noise`, the tank's AC impedance
+and the simulated amplitude (see doc/datasheet.rst), because ngspice has no
+periodic noise analysis. The datasheet is doc/datasheet.rst, the design review
+table doc/design_review.rst, and the design failures met so far
+doc/failures.rst. What is not yet met or built is listed in signoff/pending,
+which `make check` prints.
+
+## Set-up
+
+The project needs the SKY130 kit under `$PDK_ROOT` (`$PDK_ROOT/sky130A`),
+ngspice, xschem, tclsh 8.6 and `signoff`, the project's sign-off tool, which
+must be on `PATH`. With those in place:
+
+    make            # netlists the leaf schematics and writes the tapered line
+    make check      # builds, runs make sim and the tcltest suite, then signoff run
+
+`make sim` runs the whole VCO at the typical corner and prints its frequency,
+amplitude, buffer swing and power. `make test` runs the tcltest files under
+tests/. `make plots` redraws the datasheet plots from the last sign-off run
+and needs gnuplot.
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list. This version
+ends with SIGNOFF OPEN, because the Verilog-A model and the core layout are
+not built yet.
+
+## Bench run times
+
+CPU time of each ngspice run in the same sign-off run, one thread a run, on
+this machine (8 cores). The whole `signoff run` took 10.3 minutes of wall time
+and 73 minutes of CPU.
+
+| Bench | Runs | Each run | Contents |
+|---|---|---|---|
+| main | 3 | 110 s | .noise for the kick, 310 ns transient from enable |
+| tuning | 8 | 410 s (longest 420 s) | .noise, then 32 transients of 70 ns, every code at both tune ends |
+| negres | 35 | 9 s (longest 17 s) | operating point and AC for every code, varactor Q, supply sweep |
+| noise | 3 | 123 s | codes 0, 8, 15: .noise, AC and three transients each |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | the six leaf schematics |
+| spice/ | ilirez_core.spice, the level above, and divider_load.spice, a bench cell |
+| line/ | the tapered-line generator |
+| benches/ | the ngspice decks and their shared fixture |
+| meas/ | Tcl measurement procedures, run after the decks |
+| signoff/ | the sign-off configuration, the copy of the locked limits, pending |
+| tests/ | tcltest files, cases/ and faults/ |
+| doc/ | datasheet, design review, failure notes, plots |
