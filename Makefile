@@ -37,6 +37,7 @@ check: all sim test
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; \
+	echo "== bench run times"; tclsh doc/bench_times.tcl build/signoff/ilirez; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -16,6 +16,14 @@ rref vdd ibias 1meg
 xdut vdd 0 ibias en b3 b2 b1 b0 vtune tank_p tank_n out_p out_n ilirez_core
 xdiv out_p out_n vdd_load 0 divider_load
 
+* band code and tune voltage; benches move them with alterparam
+.param code=8 tune=0.8
+vb3 b3_drive 0 {vdd*floor(code/8)}
+vb2 b2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb1 b1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
+vtune tune_drive 0 {tune}
+
 * control inputs through their drivers
 ren en_drive en 1k
 rb3 b3_drive b3 1k

@@ -3,14 +3,9 @@
 .include fixture.spice
 xline tank_p tank_n ilirez_line
 
-* code 8, tune 0.8 V, enable after 10 ns
+* enable after 10 ns, at the fixture's code 8 and tune 0.8 V
 .param t_enable=10n kick_sigma=0 en_idle=0
 ven en_drive 0 pwl(0 {en_idle*vdd} {t_enable} {en_idle*vdd} {t_enable+0.2n} {vdd})
-vb3 b3_drive 0 {vdd}
-vb2 b2_drive 0 0
-vb1 b1_drive 0 0
-vb0 b0_drive 0 0
-vtune tune_drive 0 0.8
 
 * Seeded white current across the tank. Its value is set below from the
 * tank's equivalent noise current, so start-up grows from a realistic level.

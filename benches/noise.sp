@@ -5,7 +5,7 @@
 * The line hangs on a noiseless series resistor, and a noiseless shunt sits
 * across the tank. Normally the first is a short and the second open; for the
 * core's short-circuit noise current they swap.
-.param code=8 tune=0.8 kick_sigma=0 r_series=1e-3 r_shunt=1e12
+.param kick_sigma=0 r_series=1e-3 r_shunt=1e12
 rline tank_p line_p {r_series} noisy=0
 xline line_p tank_n ilirez_line
 vshort tank_p short_mid 0
@@ -13,11 +13,6 @@ rshort short_mid tank_n {r_shunt} noisy=0
 hsense short_out 0 vshort 1
 
 ven en_drive 0 {vdd}
-vb3 b3_drive 0 {vdd*floor(code/8)}
-vb2 b2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vb1 b1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
-vtune tune_drive 0 {tune}
 
 * probe current, and the seeded start-up kick
 iprobe tank_n tank_p dc 0 ac 1

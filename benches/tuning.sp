@@ -3,14 +3,9 @@
 .include fixture.spice
 xline tank_p tank_n ilirez_line
 
-* code and tune voltage are set by the loop below
-.param code=8 tune=0.8 kick_sigma=0
+* the loop below sets code and tune
+.param kick_sigma=0
 ven en_drive 0 {vdd}
-vb3 b3_drive 0 {vdd*floor(code/8)}
-vb2 b2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vb1 b1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vb0 b0_drive 0 {vdd*(code-2*floor(code/2))}
-vtune tune_drive 0 {tune}
 
 * seeded white current across the tank, sized below from .noise
 ikick tank_p tank_n dc 0 ac 1 trrandom(2 20p 0 {kick_sigma} 0)

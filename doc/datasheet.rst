@@ -89,20 +89,20 @@ Blocks
    * - ilirez_pair
      - NMOS 320/0.35 um and PMOS 240/0.35 um lvt cross-coupled pairs
    * - ilirez_tail
-     - 30/0.5 um mirror units from ibias: 20 for the 2.0 mA core tail, 12 for
+     - 30/0.5 um mirror units from ibias: 24 for the 2.4 mA core tail, 12 for
        the 1.2 mA buffer tail, one for vref; enable switches under the tail
        sources; vref from 100 uA into poly behind a PMOS follower and a
        320 kHz RC filter
    * - ilirez_varactor
-     - cap_var_lvt fingers of 2/0.18 um, 160 a side in the base and 50 in
+     - cap_var_lvt fingers of 2/0.18 um, 176 a side in the base and 55 in
        the b3 segment, coupled to the tank by 2.5 pF of MIM a side and
        biased at vref through 10 kohm; the b3 segment's wells go to vtune
        when b3 is set and to vdd when it is clear
    * - ilirez_bank
-     - 15 units of two 7.5 um MIMs and a 20/0.15 um switch, grouped 1, 2, 4
+     - 15 units of two 7.85 um MIMs and a 22/0.15 um switch, grouped 1, 2, 4
        and 8, with 46 kohm bias resistors and a bit inverter per group
    * - ilirez_mimload
-     - two 16.8 um MIMs anti-parallel across the tank
+     - two 16.6 um MIMs anti-parallel across the tank
    * - ilirez_buffer
      - 24/0.15 um lvt NMOS pair with high-resistance poly loads
 
@@ -119,33 +119,33 @@ Figures at code 8 from the negres bench, at the enabled balanced point.
      - ss_cold
      - ff_hot
    * - tank common mode (V)
-     - 1.254
-     - 0.899
-     - 1.588
+     - 1.238
+     - 0.887
+     - 1.568
    * - vref (V)
      - 1.120
      - 1.275
      - 0.960
    * - core capacitance at the tank ports, codes 0 to 15 (pF)
-     - 2.38 to 3.20
-     - 2.49 to 3.44
-     - 2.25 to 2.96
+     - 2.39 to 3.29
+     - 2.50 to 3.54
+     - 2.26 to 3.04
    * - varactor Q at tune 0.3, 0.8, 1.3 V
-     - 29.6, 13.9, 42.9
-     - 32.1, 16.2, 41.4
-     - 30.7, 13.8, 46.7
+     - 30.8, 14.3, 46.3
+     - 33.4, 16.7, 44.7
+     - 32.1, 14.2, 50.8
    * - tank Q, from the noise bench
-     - 10.2
-     - 10.1
-     - 10.0
+     - 9.96
+     - 9.84
+     - 9.75
    * - tank parallel resistance (ohm)
-     - 237
-     - 227
-     - 239
+     - 229
+     - 219
+     - 232
    * - lowest supply for a tail within 5% (V)
-     - 1.286
-     - 1.523
-     - 1.056
+     - 1.314
+     - 1.542
+     - 1.091
 
 vref follows the varactor's C-V step, which the kit moves by 0.11 V at the
 slow and fast corners, through the resistor corner and the follower's gate
@@ -171,29 +171,29 @@ frequency by more than 0.5 MHz between the last two 10 ns windows.
      - ss_cold
      - ff_hot
    * - code 0, 0.3 to 1.3 V (MHz)
-     - 2588 to 2647
-     - 2560 to 2609
-     - 2613 to 2681
+     - 2567 to 2627
+     - 2540 to 2591
+     - 2593 to 2662
    * - code 15, 0.3 to 1.3 V (MHz)
-     - 2261 to 2317
-     - 2207 to 2254
-     - 2311 to 2375
+     - 2226 to 2281
+     - 2174 to 2221
+     - 2276 to 2340
    * - fine-tune gain over the codes (MHz/V)
-     - 51.3 to 63.3
-     - 43.0 to 53.6
-     - 59.1 to 72.5
+     - 52.1 to 63.9
+     - 43.6 to 53.9
+     - 59.6 to 72.8
    * - coverage margin of 2380 to 2500 MHz (MHz)
-     - 14.5
-     - 9.4
-     - 19.3
+     - 14.3
+     - 9.8
+     - 19.0
    * - largest code step over fine range
-     - 0.55
-     - 0.69
-     - 0.46
+     - 0.56
+     - 0.70
+     - 0.47
    * - buffer swing, differential (mVpp)
-     - 1420 to 1533
-     - 1598 to 1757
-     - 1218 to 1308
+     - 1454 to 1569
+     - 1646 to 1791
+     - 1246 to 1344
 
 The gain steps up at code 8, where the b3 varactor segment joins the base.
 The step between codes 7 and 8 is the largest against the fine range
@@ -209,8 +209,8 @@ The main bench enables the VCO at 10 ns, at code 8 and 0.8 V, with a seeded
 white current across the tank sized from its equivalent noise current in
 ``.noise``. The oscillation is full 20 ns after enable at every corner, and
 its amplitude 100 ns after enable is within 0.4% of the final value. The
-supply power of core, buffer and bias is 6.6 mW at tt (5.7 mW at ss_cold,
-7.6 mW at ff_hot).
+supply power of core, buffer and bias is 7.1 mW at tt (6.1 mW at ss_cold,
+8.2 mW at ff_hot).
 
 The frequency takes longer. At enable the tank common mode falls from vdd to
 its running value, and the step reaches the varactor gates through their
@@ -245,20 +245,20 @@ tail-noise up-conversion.
      - ss_cold
      - ff_hot
    * - tank term (dBc/Hz)
-     - -123.6
-     - -125.5
-     - -121.8
+     - -124.0
+     - -125.9
+     - -122.2
    * - frequency-noise term (dBc/Hz)
-     - -115.0
-     - -117.8
-     - -112.9
+     - -115.2
+     - -117.9
+     - -113.3
    * - total (dBc/Hz)
-     - -114.4
-     - -117.1
-     - -112.4
+     - -114.7
+     - -117.3
+     - -112.8
 
-The worst of codes 0, 8 and 15 is -112.4 dBc/Hz at ff_hot, against the
+The worst of codes 0, 8 and 15 is -112.8 dBc/Hz at ff_hot, against the
 specification's -108 dBc/Hz. The stretch figure of -115 dBc/Hz at typical is
-missed by 0.6 dB. The frequency noise of the varactor bias dominates; a
+missed by 0.3 dB. The frequency noise of the varactor bias dominates; a
 slower vref filter would lower it at the cost of a longer frequency settling
 after enable.

@@ -51,6 +51,8 @@ plan's fix, the fix column says so.
      - serious
      - Pair widths set from simulated gate drops at 1 mA, slow and -40 C:
        NMOS 320 um and PMOS 240 um at 0.35 um, leaving the tail about 0.2 V.
+       The tail was later raised to 2.4 mA for start-up at the crossings;
+       the tail stays within 5% down to 1.54 V at ss_cold.
      - headroom (``negres.vdd_min_v``) at every corner.
    * - R5
      - A 30 ns tuning run ends while the amplitude still grows.

@@ -66,3 +66,14 @@ The negative-resistance bench stopped with "out of range for cosh" in the
 kit varactor during Newton iterations from an all-zero guess. The benches
 now set the varactor gate and well nodes and vref near their bias with
 ``.nodeset``, and the supply sweep runs downwards from 2.0 V.
+
+Two rows missed at the passive crossings
+----------------------------------------
+
+The crossing run, outside CI, put the transistor corners against the
+opposite passive corners. At ss, -40 C, 1.62 V with the passives low, the
+band started at 2395 MHz, so coverage missed by 15 MHz. At ff, 85 C,
+1.62 V with the passives high, the start-up ratio fell to 1.98. The bank
+unit and the varactor were both made 10% larger, which widens the band
+without changing the step-to-range ratio, the MIM load was trimmed to
+re-centre it, and the tail was raised from 20 to 24 mirror units (2.4 mA).

@@ -1,4 +1,4 @@
-# Generates the Ilirez tapered line subcircuit; run with -help for usage.
-#   tclsh line/taper.tcl -out build/line/ilirez_line.spice
+# Tapered-line generator
+
 source [file join [file dirname [file normalize [info script]]] taper_lib.tcl]
 exit [taper::main $argv]

@@ -1,16 +1,4 @@
-# Tapered shorted differential line for the Ilirez tank: model, fit and
-# SPICE writer. Sourcing this file only defines procedures; line/taper.tcl
-# is the command-line front end.
-#
-# Model (see line/README.md): the line is described in the phase domain,
-# theta running from 0 at the short to theta_total at the tank end, as in
-# "60 GHz Tapered Transmission Line Resonators" (Marcu and Niknejad),
-# section 2.2: per radian of phase, L = Z0/w and C = 1/(w*Z0).
-# Loss per radian, with k the loss scale and rho the shunt-to-series ratio:
-#   R = k * Z0          conductor width goes as 1/Z0 across the taper and
-#                       conductor loss per length as 1/width
-#   G = k * rho / Z0    shunt loss follows capacitance (G = k*rho * w*C)
-# Z0 is exponential in theta between its two ends.
+# Tapered-line model and SPICE writer
 
 namespace eval taper {
     variable pi [expr {acos(-1.0)}]

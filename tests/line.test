@@ -1,6 +1,4 @@
-# Tests of the tapered-line generator (line/taper.tcl, line/taper_lib.tcl).
-# Run from the repository root or from tests/:  tclsh tests/line.test
-# Scratch files go to build/test/line under the repository root.
+# Tapered-line generator tests
 
 package require tcltest 2
 namespace import ::tcltest::test ::tcltest::testConstraint

@@ -35,20 +35,20 @@ low), and over the mismatch samples where a row has them.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | 2438.6 | MHz | tt | met, schematic |
-| Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | 2389.5 | MHz | ss_cold | met, schematic |
-| Coverage margin of 2380 to 2500 MHz | at least 0 | 9.35 | MHz | ss_cold | met, schematic |
-| Coverage margin, 5 mismatch samples | at least 0 | 14.05 | MHz | tt sample 1 | met, schematic |
-| Fine-tune gain, every code | 30 to 90 | 43.0 (low), 72.5 (high) | MHz/V | ss_cold, ff_hot | met, schematic |
-| Fine-tune gain, 5 mismatch samples | 30 to 90 | 50.3 (low), 64.6 (high) | MHz/V | tt samples | met, schematic |
-| Buffer swing into the divider input | at least 400 | 1218 | mVpp | ff_hot | met, schematic |
-| Negative conductance over tank loss | at least 2 | 2.11 | | ss_cold, 85 C, 1.62 V | met, schematic |
-| Same, 20 mismatch samples | at least 2 | 2.57 | | tt sample 11 | met, schematic |
-| Amplitude error 100 ns after enable | at most 10 | 0.39 | % | ff_hot | met, schematic |
-| Lowest supply keeping the tail within 5% | at most 1.62 | 1.523 | V | ss_cold | met, schematic |
-| Supply power of core, buffer and bias | at most 12 | 6.61 | mW | tt | met, schematic |
-| Phase noise at 1 MHz, estimate | at most -108 | -112.4 | dBc/Hz | ff_hot | met, schematic |
-| Phase noise at 1 MHz, estimate, stretch | at most -115 | -114.4 | dBc/Hz | tt | missed (stretch, gates nothing) |
+| Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | 2408.1 | MHz | tt | met, schematic |
+| Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | 2360.4 | MHz | ss_cold | met, schematic |
+| Coverage margin of 2380 to 2500 MHz | at least 0 | 9.80 | MHz | ss_cold | met, schematic |
+| Coverage margin, 5 mismatch samples | at least 0 | 13.79 | MHz | tt sample 1 | met, schematic |
+| Fine-tune gain, every code | 30 to 90 | 43.6 (low), 72.8 (high) | MHz/V | ss_cold, ff_hot | met, schematic |
+| Fine-tune gain, 5 mismatch samples | 30 to 90 | 51.1 (low), 65.1 (high) | MHz/V | tt samples | met, schematic |
+| Buffer swing into the divider input | at least 400 | 1246 | mVpp | ff_hot | met, schematic |
+| Negative conductance over tank loss | at least 2 | 2.22 | | ss_cold, 85 C, 1.62 V | met, schematic |
+| Same, 20 mismatch samples | at least 2 | 2.72 | | tt sample 11 | met, schematic |
+| Amplitude error 100 ns after enable | at most 10 | 0.38 | % | ff_hot | met, schematic |
+| Lowest supply keeping the tail within 5% | at most 1.62 | 1.542 | V | ss_cold | met, schematic |
+| Supply power of core, buffer and bias | at most 12 | 7.12 | mW | tt | met, schematic |
+| Phase noise at 1 MHz, estimate | at most -108 | -112.8 | dBc/Hz | ff_hot | met, schematic |
+| Phase noise at 1 MHz, estimate, stretch | at most -115 | -114.7 | dBc/Hz | tt | missed (stretch, gates nothing) |
 | Model frequency against the extracted circuit | at most 1 | | % | | not built, pending |
 
 The phase-noise figure is an estimate from `.noise`, the tank's AC impedance
@@ -79,16 +79,16 @@ not built yet.
 
 ## Bench run times
 
-CPU time of each ngspice run in the same sign-off run, one thread a run, on
-this machine (8 cores). The whole `signoff run` took 10.3 minutes of wall time
-and 73 minutes of CPU.
+Time of each ngspice run, with its measurement script, in the same sign-off run, one thread a run, on
+this machine (8 cores). The whole `signoff run` took 10.6 minutes of wall time
+and 75 minutes of CPU. `make check` prints these times after each run.
 
 | Bench | Runs | Each run | Contents |
 |---|---|---|---|
-| main | 3 | 110 s | .noise for the kick, 310 ns transient from enable |
-| tuning | 8 | 410 s (longest 420 s) | .noise, then 32 transients of 70 ns, every code at both tune ends |
-| negres | 35 | 9 s (longest 17 s) | operating point and AC for every code, varactor Q, supply sweep |
-| noise | 3 | 123 s | codes 0, 8, 15: .noise, AC and three transients each |
+| main | 3 | 117 s (longest 121 s) | .noise for the kick, 310 ns transient from enable |
+| tuning | 8 | 416 s (longest 434 s) | .noise, then 32 transients of 70 ns, every code at both tune ends |
+| negres | 35 | 9 s (longest 16 s) | operating point and AC for every code, varactor Q, supply sweep |
+| noise | 3 | 128 s (longest 130 s) | codes 0, 8, 15: .noise, AC and three transients each |
 
 ## Layout of the repository
 
