@@ -262,3 +262,41 @@ specification's -108 dBc/Hz. The stretch figure of -115 dBc/Hz at typical is
 missed by 0.3 dB. The frequency noise of the varactor bias dominates; a
 slower vref filter would lower it at the cost of a longer frequency settling
 after enable.
+
+Crossing corners
+----------------
+
+The specification asks for each bench to be run once, outside CI, where its
+ranges cross. ``make crossings`` runs the tuning and negative-resistance
+benches at three such corners, defined in ``benches/crossings.toml``. The
+run of 2026-12-23 on the schematic gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - coverage margin (MHz)
+     - fine-tune gain (MHz/V)
+     - start-up ratio, worst
+     - tail within 5% down to (V)
+   * - ff, 85 C, 1.62 V, passives low
+     - 18.8
+     - 58.6 to 71.8
+     - 2.58
+     - 1.08
+   * - ss, -40 C, 1.62 V, passives low
+     - 17.9
+     - 50.2 to 61.8
+     - 2.74
+     - 1.54
+   * - ff, 85 C, 1.98 V, passives high
+     - 16.2
+     - 53.6 to 65.8
+     - 2.10
+     - 1.09
+
+The start-up ratio includes the bench's runs at -40 C and 85 C and at 1.62 V
+and 1.98 V for each corner. Its worst, 2.10 at ff with the passives high,
+85 C and 1.62 V, is the thinnest margin of the design. The first version of
+the circuit missed coverage and start-up at these corners (see
+doc/failures.rst).
