@@ -126,6 +126,7 @@ C {lab_pin.sym} 820 930 0 1 {name=lmni3d lab=bb3}
 C {lab_pin.sym} 780 960 0 0 {name=lmni3g lab=b3}
 C {lab_pin.sym} 820 990 0 1 {name=lmni3s lab=vss}
 C {lab_pin.sym} 820 960 0 1 {name=lmni3b lab=vss}
+T {Bit inverters: minimum size, they drive only the bias resistors} 800 -150 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -40 0 0 {name=p1 lab=tank_p}
 C {iopin.sym} -300 -20 0 0 {name=p2 lab=tank_n}
 C {ipin.sym} -300 0 0 0 {name=p3 lab=b0}

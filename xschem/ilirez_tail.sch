@@ -95,6 +95,11 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l61 lab=vref}
 C {lab_pin.sym} 1620 30 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l63 lab=vss}
+T {MST, MSB: wide enough to drop about 10 mV at full tail current} 300 170 0 0 0.2 0.2 {}
+T {MPD, MPV, MPB: lvt, since the kit's standard PMOS at 0.5 um has a threshold near 1 V} 700 -290 0 0 0.2 0.2 {}
+T {MPF: 40/0.5 um gives about 0.6 V of gate drop at 100 uA, so vrr sits near 0.5 V} 1200 60 0 0 0.2 0.2 {}
+T {CREF: 0.8 pF on vrr, the follower gate} 1050 60 0 0 0.2 0.2 {}
+T {MCF: twelve 10/10 um gates, about 10 pF} 1600 60 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -40 0 0 {name=p1 lab=ibias}
 C {iopin.sym} -300 -20 0 0 {name=p2 lab=en}
 C {iopin.sym} -300 0 0 0 {name=p3 lab=tail}

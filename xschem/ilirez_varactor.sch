@@ -67,6 +67,7 @@ C {lab_pin.sym} 1120 230 0 1 {name=l39 lab=b3b}
 C {lab_pin.sym} 1080 260 0 0 {name=l40 lab=b3}
 C {lab_pin.sym} 1120 290 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1120 260 0 1 {name=l42 lab=vss}
+T {MTN, MTP, MK and the inverter are small: the b3 wells are a DC node for the differential signal} 650 270 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -40 0 0 {name=p1 lab=tank_p}
 C {iopin.sym} -300 -20 0 0 {name=p2 lab=tank_n}
 C {ipin.sym} -300 0 0 0 {name=p3 lab=vtune}
