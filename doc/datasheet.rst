@@ -92,7 +92,7 @@ Blocks
      - 30/0.5 um mirror units from ibias: 24 for the 2.4 mA core tail, 12 for
        the 1.2 mA buffer tail, one for vref; enable switches under the tail
        sources; vref from 100 uA into poly behind a PMOS follower and a
-       320 kHz RC filter
+       160 kHz RC filter
    * - ilirez_varactor
      - cap_var_lvt fingers of 2/0.18 um, 176 a side in the base and 55 in
        the b3 segment, coupled to the tank by 2.5 pF of MIM a side and
@@ -192,7 +192,7 @@ frequency by more than 0.5 MHz between the last two 10 ns windows.
      - 0.47
    * - buffer swing, differential (mVpp)
      - 1454 to 1569
-     - 1646 to 1791
+     - 1646 to 1790
      - 1246 to 1344
 
 The gain steps up at code 8, where the b3 varactor segment joins the base.
@@ -208,14 +208,14 @@ Start-up and power
 The main bench enables the VCO at 10 ns, at code 8 and 0.8 V, with a seeded
 white current across the tank sized from its equivalent noise current in
 ``.noise``. The oscillation is full 20 ns after enable at every corner, and
-its amplitude 100 ns after enable is within 0.4% of the final value. The
+its amplitude 100 ns after enable is within 0.3% of the final value. The
 supply power of core, buffer and bias is 7.1 mW at tt (6.1 mW at ss_cold,
 8.2 mW at ff_hot).
 
 The frequency takes longer. At enable the tank common mode falls from vdd to
 its running value, and the step reaches the varactor gates through their
 coupling MIMs and the vref filter. That charge settles with a time constant
-near 1 us, so 300 ns after enable the frequency still lies some MHz from its
+near 2 us, so 300 ns after enable the frequency still lies some MHz from its
 final value. A synthesizer's loop tracks this, and the tuning figures above
 are taken from the enabled balanced point, so they do not include it.
 
@@ -249,19 +249,19 @@ tail-noise up-conversion.
      - -125.9
      - -122.2
    * - frequency-noise term (dBc/Hz)
-     - -115.2
-     - -117.9
-     - -113.3
+     - -118.2
+     - -120.9
+     - -116.3
    * - total (dBc/Hz)
-     - -114.7
-     - -117.3
-     - -112.8
+     - -117.2
+     - -119.7
+     - -115.3
 
-The worst of codes 0, 8 and 15 is -112.8 dBc/Hz at ff_hot, against the
-specification's -108 dBc/Hz. The stretch figure of -115 dBc/Hz at typical is
-missed by 0.3 dB. The frequency noise of the varactor bias dominates; a
-slower vref filter would lower it at the cost of a longer frequency settling
-after enable.
+The worst of codes 0, 8 and 15 is -115.3 dBc/Hz at ff_hot, against the
+specification's -108 dBc/Hz, and the typical figure of -117.2 dBc/Hz meets the
+stretch figure of -115 dBc/Hz. The frequency noise of the varactor bias still
+dominates. A slower vref filter would lower it further, at the cost of a
+longer frequency settling after enable.
 
 Crossing corners
 ----------------

@@ -77,3 +77,12 @@ band started at 2395 MHz, so coverage missed by 15 MHz. At ff, 85 C,
 unit and the varactor were both made 10% larger, which widens the band
 without changing the step-to-range ratio, the MIM load was trimmed to
 re-centre it, and the tail was raised from 20 to 24 mirror units (2.4 mA).
+
+Stretch phase noise missed by 0.3 dB
+------------------------------------
+
+With the vref filter at 320 kHz the estimate at tt was -114.7 dBc/Hz against
+the stretch figure of -115 dBc/Hz, and its frequency-noise term, from the
+varactor gate bias, was 9 dB above the tank term. The filter resistor was
+doubled to 100 kohm, so the corner is 160 kHz. The cost is a slower frequency
+settling after enable, which the synthesizer's loop tracks.

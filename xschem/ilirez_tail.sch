@@ -13,7 +13,7 @@ T {RF (about 500 ohm) with the gate capacitance of 37 units (about 4.5 pF) filte
 T {a slower filter lets the tail ripple pump the gate line at start-up and the tail current settle for 100 ns} -160 -335 0 0 0.25 0.25 {}
 T {vref: a PMOS follower over 100 uA into 5 kohm of poly, about 1.1 V, stiff enough for the varactor gate charge} -160 -320 0 0 0.25 0.25 {}
 T {The vref branches are never switched, so vref stays up while en is low} -160 -300 0 0 0.25 0.25 {}
-T {RVF and CVF (about 50 kohm and 10 pF, 320 kHz) keep the mirror and follower noise off the varactor gates} -160 -280 0 0 0.25 0.25 {}
+T {RVF and MCF (about 100 kohm and 10 pF, 160 kHz) keep the mirror and follower noise off the varactor gates} -160 -280 0 0 0.25 0.25 {}
 T {at 1 MHz offset, where it would turn into frequency noise; the gates still settle through their own 10 kohm} -160 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD L=0.5 W=30 nf=3 model=nfet_01v8}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=vbuf}
 C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=vrr}
 C {lab_pin.sym} 1220 30 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l56 lab=vbuf}
-C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RVF W=0.35 L=54 model=res_high_po}
+C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RVF W=0.35 L=108 model=res_high_po}
 C {lab_pin.sym} 1400 -30 0 1 {name=l57 lab=vbuf}
 C {lab_pin.sym} 1400 30 0 1 {name=l58 lab=vref}
 C {lab_pin.sym} 1380 0 0 0 {name=l59 lab=vss}

@@ -35,20 +35,20 @@ low), and over the mismatch samples where a row has them.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | 2408.1 | MHz | tt | met, schematic |
-| Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | 2360.4 | MHz | ss_cold | met, schematic |
-| Coverage margin of 2380 to 2500 MHz | at least 0 | 9.80 | MHz | ss_cold | met, schematic |
-| Coverage margin, 5 mismatch samples | at least 0 | 13.79 | MHz | tt sample 1 | met, schematic |
+| Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | 2409.6 | MHz | tt | met, schematic |
+| Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | 2361.8 | MHz | ss_cold | met, schematic |
+| Coverage margin of 2380 to 2500 MHz | at least 0 | 9.81 | MHz | ss_cold | met, schematic |
+| Coverage margin, 5 mismatch samples | at least 0 | 13.76 | MHz | tt sample 1 | met, schematic |
 | Fine-tune gain, every code | 30 to 90 | 43.6 (low), 72.8 (high) | MHz/V | ss_cold, ff_hot | met, schematic |
 | Fine-tune gain, 5 mismatch samples | 30 to 90 | 51.1 (low), 65.1 (high) | MHz/V | tt samples | met, schematic |
 | Buffer swing into the divider input | at least 400 | 1246 | mVpp | ff_hot | met, schematic |
 | Negative conductance over tank loss | at least 2 | 2.22 | | ss_cold, 85 C, 1.62 V | met, schematic |
 | Same, 20 mismatch samples | at least 2 | 2.72 | | tt sample 11 | met, schematic |
-| Amplitude error 100 ns after enable | at most 10 | 0.38 | % | ff_hot | met, schematic |
+| Amplitude error 100 ns after enable | at most 10 | 0.22 | % | ff_hot | met, schematic |
 | Lowest supply keeping the tail within 5% | at most 1.62 | 1.542 | V | ss_cold | met, schematic |
 | Supply power of core, buffer and bias | at most 12 | 7.12 | mW | tt | met, schematic |
-| Phase noise at 1 MHz, estimate | at most -108 | -112.8 | dBc/Hz | ff_hot | met, schematic |
-| Phase noise at 1 MHz, estimate, stretch | at most -115 | -114.7 | dBc/Hz | tt | missed (stretch, gates nothing) |
+| Phase noise at 1 MHz, estimate | at most -108 | -115.3 | dBc/Hz | ff_hot | met, schematic |
+| Phase noise at 1 MHz, estimate, stretch | at most -115 | -117.2 | dBc/Hz | tt | met, schematic (stretch) |
 | Model frequency against the extracted circuit | at most 1 | | % | | not built, pending |
 
 The phase-noise figure is an estimate from `.noise`, the tank's AC impedance
@@ -80,15 +80,15 @@ not built yet.
 ## Bench run times
 
 Time of each ngspice run, with its measurement script, in the same sign-off run, one thread a run, on
-this machine (8 cores). The whole `signoff run` took 10.6 minutes of wall time
-and 75 minutes of CPU. `make check` prints these times after each run.
+this machine (8 cores). The whole `signoff run` took 11.1 minutes of wall time
+and 77 minutes of CPU. `make check` prints these times after each run.
 
 | Bench | Runs | Each run | Contents |
 |---|---|---|---|
-| main | 3 | 117 s (longest 121 s) | .noise for the kick, 310 ns transient from enable |
-| tuning | 8 | 416 s (longest 434 s) | .noise, then 32 transients of 70 ns, every code at both tune ends |
+| main | 3 | 113 s (longest 114 s) | .noise for the kick, 310 ns transient from enable |
+| tuning | 8 | 425 s (longest 433 s) | .noise, then 32 transients of 70 ns, every code at both tune ends |
 | negres | 35 | 9 s (longest 16 s) | operating point and AC for every code, varactor Q, supply sweep |
-| noise | 3 | 128 s (longest 130 s) | codes 0, 8, 15: .noise, AC and three transients each |
+| noise | 3 | 142 s (longest 148 s) | codes 0, 8, 15: .noise, AC and three transients each |
 
 ## Layout of the repository
 
