@@ -286,7 +286,7 @@ run of 2026-12-23 on the schematic gave:
      - 1.08
    * - ss, -40 C, 1.62 V, passives low
      - 17.9
-     - 50.2 to 61.8
+     - 50.2 to 61.9
      - 2.74
      - 1.54
    * - ff, 85 C, 1.98 V, passives high

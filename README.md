@@ -26,9 +26,9 @@ a divide-by-2.
 
 ## Results
 
-Every figure below is from the full sign-off run `signoff run
-signoff/ilirez.toml` of 2026-12-23, the command that `make check` and CI run,
-on the schematic (leaf netlists from xschem with junction areas and estimated
+Every figure below is from spec/table.md of the full sign-off run `signoff
+run signoff/ilirez.toml`, made here with `make check` on 2026-12-23. CI runs
+the same command with the same fixed seeds. The figures are on the schematic (leaf netlists from xschem with junction areas and estimated
 wire loads; no layout is drawn yet). Worst over the corners tt, ss_cold
 (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives
 low), and over the mismatch samples where a row has them.
