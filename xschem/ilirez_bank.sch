@@ -6,7 +6,7 @@ S {}
 E {}
 T {4-bit binary MIM bank} -160 -460 0 0 0.4 0.4 {}
 T {Each unit is two 7.85 um MIMs (about 129 fF each) in series with one switch across the tank} -160 -420 0 0 0.25 0.25 {}
-T {Switch 22/0.15 um: near 14 ohm on, so an on unit keeps a Q near 70 at 2.44 GHz} -160 -400 0 0 0.25 0.25 {}
+T {Switch 22/0.15 um: about 14 ohm on by hand estimate, so an on unit keeps a Q near 70 at 2.44 GHz} -160 -400 0 0 0.25 0.25 {}
 T {Bias resistors of about 46 kohm take the switch nodes to ground when on and to vdd when off,} -160 -380 0 0 0.25 0.25 {}
 T {which reverse-biases the junctions and lowers the off-state residue; they are far above the node reactance} -160 -360 0 0 0.25 0.25 {}
 T {Units are repeated instances, 1, 2, 4 and 8, so every unit gets its own mismatch} -160 -340 0 0 0.25 0.25 {}

@@ -6,7 +6,8 @@ S {}
 E {}
 T {Complementary cross-coupled pair} -160 -260 0 0 0.4 0.4 {}
 T {PMOS: sized so that vdd minus its gate drop at 1 mA leaves the NMOS and the tail room at ss, -40 C, 1.62 V} -160 -220 0 0 0.25 0.25 {}
-T {NMOS: wide for a gate drop near 0.69 V at 1 mA with the body effect of the tail node at ss, -40 C} -160 -200 0 0 0.25 0.25 {}
+T {NMOS: wide for a gate drop near 0.69 V at 1 mA with the body effect of the tail node at ss, -40 C;} -160 -200 0 0 0.25 0.25 {}
+T {at 1.2 mA a side, the final tail current, the tail stays within 5% down to 1.54 V} -160 -190 0 0 0.25 0.25 {}
 T {L 0.35 um on all four devices keeps the output conductance low and the fingers at 5 um} -160 -180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -80 0 0 {name=MP1 L=0.35 W=240 nf=48 model=pfet_01v8_lvt}
 C {lab_pin.sym} 20 -110 0 1 {name=l1 lab=vdd}

@@ -11,7 +11,7 @@ T {Enable switches sit under the mirror sources, so the gate line never recharge
 T {The diode and the vref sink have always-on switches of the same density, to keep the ratio} -160 -360 0 0 0.25 0.25 {}
 T {RF (about 500 ohm) with the gate capacitance of 37 units (about 4.5 pF) filters the gate line near 50 MHz;} -160 -340 0 0 0.25 0.25 {}
 T {a slower filter lets the tail ripple pump the gate line at start-up and the tail current settle for 100 ns} -160 -335 0 0 0.25 0.25 {}
-T {vref: a PMOS follower over 100 uA into 5 kohm of poly, about 1.1 V, stiff enough for the varactor gate charge} -160 -320 0 0 0.25 0.25 {}
+T {vref: a PMOS follower over 100 uA into 4.3 kohm of poly, about 1.1 V, stiff enough for the varactor gate charge} -160 -320 0 0 0.25 0.25 {}
 T {The vref branches are never switched, so vref stays up while en is low} -160 -300 0 0 0.25 0.25 {}
 T {RVF and MCF (about 100 kohm and 10 pF, 160 kHz) keep the mirror and follower noise off the varactor gates} -160 -280 0 0 0.25 0.25 {}
 T {at 1 MHz offset, where it would turn into frequency noise; the gates still settle through their own 10 kohm} -160 -260 0 0 0.25 0.25 {}
