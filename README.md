@@ -27,8 +27,8 @@ a divide-by-2.
 ## Results
 
 Every figure below is from spec/table.md of the full sign-off run `signoff
-run signoff/ilirez.toml`, made here with `make check` on 2026-12-23. CI runs
-the same command with the same fixed seeds. The figures are on the schematic (leaf netlists from xschem with junction areas and estimated
+run signoff/ilirez.toml` that `.ci/run` made on a clean clone on 2026-12-23.
+The figures are on the schematic (leaf netlists from xschem with junction areas and estimated
 wire loads; no layout is drawn yet). Worst over the corners tt, ss_cold
 (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives
 low), and over the mismatch samples where a row has them.
@@ -79,16 +79,17 @@ not built yet.
 
 ## Bench run times
 
-Time of each ngspice run, with its measurement script, in the same sign-off run, one thread a run, on
-this machine (8 cores). The whole `signoff run` took 11.1 minutes of wall time
-and 77 minutes of CPU. `make check` prints these times after each run.
+Time of each ngspice run, with its measurement script, in the same clean-clone
+run of `.ci/run`, one thread a run, on this machine (8 cores). The spec check
+of `signoff run` took 11.6 minutes of wall time. `make check` prints these
+times after each run.
 
 | Bench | Runs | Each run | Contents |
 |---|---|---|---|
-| main | 3 | 113 s (longest 114 s) | .noise for the kick, 310 ns transient from enable |
-| tuning | 8 | 425 s (longest 433 s) | .noise, then 32 transients of 70 ns, every code at both tune ends |
-| negres | 35 | 9 s (longest 16 s) | operating point and AC for every code, varactor Q, supply sweep |
-| noise | 3 | 142 s (longest 148 s) | codes 0, 8, 15: .noise, AC and three transients each |
+| main | 3 | 122 s (longest 126 s) | .noise for the kick, 310 ns transient from enable |
+| tuning | 8 | 475 s (longest 494 s) | .noise, then 32 transients of 70 ns, every code at both tune ends |
+| negres | 35 | 11 s (longest 19 s) | operating point and AC for every code, varactor Q, supply sweep |
+| noise | 3 | 147 s (longest 151 s) | codes 0, 8, 15: .noise, AC and three transients each |
 
 ## Layout of the repository
 
