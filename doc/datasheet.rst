@@ -95,7 +95,8 @@ Blocks
        160 kHz RC filter
    * - ilirez_varactor
      - cap_var_lvt fingers of 2/0.18 um, 176 a side in the base and 55 in
-       the b3 segment, coupled to the tank by 2.5 pF of MIM a side and
+       the b3 segment, coupled to the tank by 2.5 pF of MIM a side (about
+       four times the mean varactor capacitance) and
        biased at vref through 10 kohm; the b3 segment's wells go to vtune
        when b3 is set and to vdd when it is clear
    * - ilirez_bank
@@ -207,7 +208,7 @@ Start-up and power
 
 The main bench enables the VCO at 10 ns, at code 8 and 0.8 V, with a seeded
 white current across the tank sized from its equivalent noise current in
-``.noise``. The oscillation is full 20 ns after enable at every corner, and
+``.noise``. At tt the oscillation is full about 20 ns after enable (plot), and at every corner
 its amplitude 100 ns after enable is within 0.3% of the final value. The
 supply power of core, buffer and bias is 7.1 mW at tt (6.1 mW at ss_cold,
 8.2 mW at ff_hot).

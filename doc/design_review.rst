@@ -23,7 +23,10 @@ plan's fix, the fix column says so.
        tune range at the fast corner.
      - serious
      - Varactor gates are coupled to the tank by MIMs (2.5 pF a side) and
-       biased at vref through 10 kohm. vref is an internal reference, a
+       biased at vref through 10 kohm. The coupling is about four times the
+       mean varactor capacitance, not the six times of the plan; the lost
+       swing is made up by more fingers, and fine_tune holds at every
+       corner. vref is an internal reference, a
        current into poly behind a PMOS follower, so it tracks the varactor
        step with the resistor and threshold corners.
      - negres prints ``tank_cm`` and ``vref_op`` at every corner; fine_tune

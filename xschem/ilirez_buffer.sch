@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {CML output buffer} -160 -260 0 0 0.4 0.4 {}
-T {Pair: switches fully on the 0.7 V tank swing; L 0.15 um keeps its load on the tank small} -160 -220 0 0 0.25 0.25 {}
-T {Loads: about 400 ohm, so 1.2 mA gives near 0.9 Vpp differential before the divider input} -160 -200 0 0 0.25 0.25 {}
-T {The gates sit at the tank common mode, which leaves the tail near 0.27 V at ss, -40 C, 1.62 V} -160 -180 0 0 0.25 0.25 {}
+T {Pair: switches fully on the 0.8 to 0.9 V peak tank swing; L 0.15 um keeps its load on the tank small} -160 -220 0 0 0.25 0.25 {}
+T {Loads: about 470 ohm of high-resistance poly; the bench gives 1.2 to 1.8 Vpp at the divider input over the corners} -160 -200 0 0 0.25 0.25 {}
+T {The gates sit at the tank common mode, so at ss, -40 C, 1.62 V the tail is only 0.10 V at the balanced point;} -160 -180 0 0 0.25 0.25 {}
+T {the full tank swing still switches the pair there, for 1.6 Vpp or more} -160 -165 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -80 0 0 {name=RL1 W=2.85 L=2.9 model=res_high_po}
 C {lab_pin.sym} 0 -110 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -50 0 1 {name=l2 lab=out_n}

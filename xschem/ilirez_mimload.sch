@@ -6,7 +6,7 @@ S {}
 E {}
 T {Tank MIM load} -160 -200 0 0 0.4 0.4 {}
 T {Two equal MIMs placed anti-parallel, so each tank node sees one bottom plate} -160 -160 0 0 0.25 0.25 {}
-T {Size: the tank capacitance left after the devices, bank and varactor, for 2.44 GHz at code 8 and 0.8 V} -160 -140 0 0 0.25 0.25 {}
+T {Size: trimmed so that 2380 to 2500 MHz stays covered at every corner and at the crossing corners} -160 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=16.6 L=16.6 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=tank_p}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=tank_n}

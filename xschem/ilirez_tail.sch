@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Tail and bias mirrors} -160 -460 0 0 0.4 0.4 {}
-T {One mirror unit is 30/0.5 um, so 100 uA leaves 0.12 V of saturation voltage at ss, -40 C} -160 -420 0 0 0.25 0.25 {}
+T {One mirror unit is 30/0.5 um, sized by hand for about 0.12 V of saturation voltage at 100 uA} -160 -420 0 0 0.25 0.25 {}
 T {Core tail: 24 units for 2.4 mA, for a start-up margin at ff, 85 C, 1.62 V. Buffer tail: 12 units for 1.2 mA. vref sink: one unit} -160 -400 0 0 0.25 0.25 {}
 T {Enable switches sit under the mirror sources, so the gate line never recharges at enable} -160 -380 0 0 0.25 0.25 {}
 T {The diode and the vref sink have always-on switches of the same density, to keep the ratio} -160 -360 0 0 0.25 0.25 {}

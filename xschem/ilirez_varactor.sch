@@ -8,7 +8,7 @@ T {MIM-coupled MOS varactor} -160 -460 0 0 0.4 0.4 {}
 T {Fingers of 2/0.18 um: the best Q of the kit's varactor near its C-V step, about 13 at 2.44 GHz} -160 -420 0 0 0.25 0.25 {}
 T {Base: 176 fingers a side, which gives 44 to 73 MHz/V of fine-tune gain over the corners} -160 -400 0 0 0.25 0.25 {}
 T {b3 segment: 55 fingers a side; while b3 is clear its wells are parked at vdd, near its capacitance at 1.3 V} -160 -380 0 0 0.25 0.25 {}
-T {Coupling MIMs: four 17.5 um units a side (2.5 pF), over six times the mean varactor capacitance} -160 -360 0 0 0.25 0.25 {}
+T {Coupling MIMs: four 17.5 um units a side (2.5 pF), about four times the mean varactor capacitance (0.5 to 0.7 pF a side)} -160 -360 0 0 0.25 0.25 {}
 T {Bottom plates face the tank, so their parasitic adds to the fixed tank capacitance only} -160 -340 0 0 0.25 0.25 {}
 T {The kit symbol writes both VM and m, which squares the finger count in ngspice, so VM alone is written here} -160 -300 0 0 0.25 0.25 {}
 T {Gate bias: 10 kohm to vref, far above the tank resistance and fast enough for the enable step} -160 -320 0 0 0.25 0.25 {}
