@@ -5,9 +5,10 @@
 .include ../spice/divider_load.spice
 
 * supply, and the reference current with its source resistance
+.param ibias_ref=100u
 vdd vdd 0 {vdd}
 vload vdd_load 0 {vdd}
-iref vdd ibias 100u
+iref vdd ibias {ibias_ref}
 rref vdd ibias 1meg
 
 * core and divider input; the divider has its own supply source, so the

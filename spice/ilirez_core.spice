@@ -4,7 +4,7 @@
 
 * leaf cells
 xload tank_p tank_n ilirez_mimload
-xpair tp_pair tn_pair tail vdd vss ilirez_pair
+xpair tp_pair tn_pair tail_pair vdd vss ilirez_pair
 xvar tp_var tn_var vtune vref b3 vdd vss ilirez_varactor
 xbank tp_bank tn_bank b0 b1 b2 b3 vdd vss ilirez_bank
 xbuf tp_buf tn_buf out_p out_n btail vdd vss ilirez_buffer
@@ -20,6 +20,10 @@ rwire_bp tank_p tp_bank sky130_fd_pr__res_generic_m4 w=10 l=60
 rwire_bn tank_n tn_bank sky130_fd_pr__res_generic_m4 w=10 l=60
 rwire_op tank_p tp_buf sky130_fd_pr__res_generic_m4 w=2 l=40
 rwire_on tank_n tn_buf sky130_fd_pr__res_generic_m4 w=2 l=40
+
+* Tail wire from the pair sources to the mirror drains, met1. Benches read the
+* tail current as the voltage across it, so it keeps a known size once drawn.
+rwire_tail tail_pair tail sky130_fd_pr__res_generic_m1 w=2 l=30
 
 * Estimated wire capacitance to the substrate, in fF
 cwire_tp tank_p vss 40f
