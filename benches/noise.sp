@@ -18,6 +18,12 @@ ven en_drive 0 {vdd}
 iprobe tank_n tank_p dc 0 ac 1
 ikick tank_p tank_n dc 0 trrandom(2 20p 0 {kick_sigma} 0)
 
+* Reference copy of the pair's feed wire, driven alone so that the AC run
+* reads its resistance at the corner and temperature. It must keep the drawn
+* size of rwire_pp in the core.
+ifeed 0 feed_ref dc 0 ac 1
+rfeed_ref feed_ref 0 sky130_fd_pr__res_generic_m4 w=10 l=40
+
 .options sparse
 
 .control
@@ -26,75 +32,185 @@ set num_threads=1
 foreach code 0 8 15
   alterparam code = $code
   alterparam tune = 0.8
+  alterparam ibias_ref = 100u
   alterparam r_series = 1e-3
   alterparam r_shunt = 1e12
 
-  * kick size from the tank's equivalent noise current
+  * size the kick from the tank's equivalent noise current
   reset
   noise v(tank_p,tank_n) iprobe lin 1 2.44e9 2.44e9
   let sigma = inoise_spectrum/sqrt(2*20e-12)
   alterparam kick_sigma = $&sigma
 
-  * oscillation frequency and peak differential amplitude
-  reset
-  save v(tank_p) v(tank_n)
-  tran 5p 80n 0 20p
-  let vtank = v(tank_p) - v(tank_n)
-  meas tran first_edge when vtank=0 rise=1 from=60n
-  meas tran last_edge when vtank=0 rise=41 from=60n
-  meas tran swing pp vtank from=60n to=80n
-  let f0 = 40/(last_edge - first_edge)
-  let v0 = swing/2
-  set f0 = $&f0
-  set v0 = $&v0
-  destroy all
+  * Run every point from its own enabled balanced point with the same seeded
+  * kick: the nominal one, the tune ends of the local gain and the reference
+  * current steps of the tail pushing.
+  foreach point nominal tune_low tune_high bias_low bias_high
+    alterparam tune = 0.8
+    alterparam ibias_ref = 100u
+    strcmp match $point tune_low
+    if $match = 0
+      alterparam tune = 0.7
+    end
+    strcmp match $point tune_high
+    if $match = 0
+      alterparam tune = 0.9
+    end
+    strcmp match $point bias_low
+    if $match = 0
+      alterparam ibias_ref = 95u
+    end
+    strcmp match $point bias_high
+    if $match = 0
+      alterparam ibias_ref = 105u
+    end
 
-  * tank loss and Q at the balanced point: net conductance plus (gm_n + gm_p)/2
-  reset
-  op
-  let negative_g = (@m.xdut.xpair.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xpair.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm])/2
-  set negative_g = $&negative_g
-  ac lin 1401 1.8e9 3.2e9
-  let y_tank = 1/(v(tank_p) - v(tank_n))
-  let b_tank = imag(y_tank)
-  let g_tank = real(y_tank)
-  let slope = deriv(b_tank)
-  meas ac f_small when b_tank=0 cross=1
-  meas ac g_net find g_tank at=f_small
-  meas ac b_slope find slope at=f_small
-  let g_loss = g_net + $negative_g
-  let rp = 1/g_loss
-  let q = f_small*b_slope/(2*g_loss)
-  set rp = $&rp
-  set q = $&q
+    * record the tail and vref voltages at the balanced point
+    reset
+    save v(xdut.tail) v(xdut.vref)
+    op
+    let vt_op = v(xdut.tail)
+    let vref_op = v(xdut.vref)
+    set vt_$point = $&vt_op
+    set vref_$point = $&vref_op
+    destroy all
 
-  * local tuning gain, from oscillation at tune 0.7 and 0.9 V
-  foreach tune_value 0.7 0.9
-    alterparam tune = $tune_value
+    * Measure 40 cycles after 60 ns. The sentinels catch a measure that
+    * finds no event, because a failed meas keeps its old value.
     reset
     save v(tank_p) v(tank_n)
     tran 5p 80n 0 20p
     let vtank = v(tank_p) - v(tank_n)
+    let first_edge = -1
+    let last_edge = -1
+    let swing = -1
     meas tran first_edge when vtank=0 rise=1 from=60n
     meas tran last_edge when vtank=0 rise=41 from=60n
-    let f_tune = 40/(last_edge - first_edge)
-    strcmp low $tune_value 0.7
-    if $low = 0
-      set f_low = $&f_tune
-    else
-      set f_high = $&f_tune
+    meas tran swing pp vtank from=60n to=80n
+    if first_edge < 0
+      echo "error: code $code, $point: no first rising crossing after 60 ns"
+      quit 1
+    end
+    if last_edge < 0
+      echo "error: code $code, $point: fewer than 41 rising crossings after 60 ns"
+      quit 1
+    end
+    if swing < 0.2
+      echo "error: code $code, $point: swing of $&swing V after 60 ns, so the VCO is not oscillating"
+      quit 1
+    end
+    let f_point = 40/(last_edge - first_edge)
+    set f_$point = $&f_point
+    strcmp match $point nominal
+    if $match = 0
+      let v0 = swing/2
+      set f0 = $&f_point
+      set v0 = $&v0
     end
     destroy all
   end
-  let kv = abs($f_high - $f_low)/0.2
+
+  * Signed local tuning gain. It must be positive, because the vref
+  * correction below depends on its sign.
+  let kv = ($f_tune_high - $f_tune_low)/0.2
+  if kv <= 0
+    echo "error: code $code: tuning gain of $&kv Hz/V, expected positive"
+    quit 1
+  end
   set kv = $&kv
 
-  * varactor gate noise at 1 MHz offset
+  * The reference current also moves vref, and the varactor sees vref less
+  * vtune, so its share -kv dvref is taken out of the tail pushing.
+  let dvt = $vt_bias_high - $vt_bias_low
+  if abs(dvt) < 1e-6
+    echo "error: code $code: tail net moved by $&dvt V between 95 and 105 uA"
+    quit 1
+  end
+  let df_raw = $f_bias_high - $f_bias_low
+  let df_vref = kv*($vref_bias_high - $vref_bias_low)
+  let kt = (df_raw + df_vref)/dvt
+  echo "code $code pushing: frequency change $&df_raw Hz, vref correction $&df_vref Hz, tail net change $&dvt V, kt $&kt Hz/V"
+  if abs(df_raw) > 0
+    let vref_share = df_vref/df_raw
+    echo "code $code pushing: the vref correction is $&vref_share of the raw frequency change"
+  end
+  set kt = $&kt
   alterparam tune = 0.8
+  alterparam ibias_ref = 100u
+
+  * Tank loss and Q at the balanced point. The pair's admittance is its
+  * differential current through the feed wires over the tank voltage, and
+  * its negative conductance is taken out of the net conductance.
+  reset
+  save v(tank_p) v(tank_n) v(xdut.tp_pair) v(xdut.tn_pair) v(feed_ref)
+  ac lin 1401 1.8e9 3.2e9
+  let v_tank = v(tank_p) - v(tank_n)
+  let y_tank = 1/v_tank
+  let b_tank = imag(y_tank)
+  let g_tank = real(y_tank)
+  let slope = deriv(b_tank)
+  let r_wire = real(v(feed_ref))
+  let f_small = -1
+  meas ac f_small when b_tank=0 cross=1
+  if f_small < 0
+    echo "error: code $code: no small-signal resonance between 1.8 and 3.2 GHz"
+    quit 1
+  end
+  let i_pair = ((v(tank_p) - v(xdut.tp_pair)) - (v(tank_n) - v(xdut.tn_pair)))/(2*r_wire)
+  let g_pair = real(i_pair/v_tank)
+
+  * read them at the resonance, with sentinels as above
+  let g_net = 1e30
+  let b_slope = 1e30
+  let r_feed = 1e30
+  let g_pair_res = 1e30
+  meas ac g_net find g_tank at=f_small
+  meas ac b_slope find slope at=f_small
+  meas ac r_feed find r_wire at=f_small
+  meas ac g_pair_res find g_pair at=f_small
+  let unfound = (g_net >= 1e30) + (b_slope >= 1e30) + (r_feed >= 1e30) + (g_pair_res >= 1e30)
+  if unfound > 0
+    echo "error: code $code: a reading at the small-signal resonance failed"
+    quit 1
+  end
+  if r_feed <= 0
+    echo "error: code $code: feed wire resistance of $&r_feed ohm"
+    quit 1
+  end
+  let negative_g = -g_pair_res
+  let g_loss = g_net + negative_g
+  if negative_g <= 0
+    echo "error: code $code: the pair gives no negative conductance ($&negative_g S)"
+    quit 1
+  end
+  if g_loss <= 0
+    echo "error: code $code: tank loss of $&g_loss S without the pair"
+    quit 1
+  end
+  let rp = 1/g_loss
+  let q = f_small*b_slope/(2*g_loss)
+  echo "code $code tank: feed wire $&r_feed ohm, pair $&negative_g S, net $&g_net S, rp $&rp ohm, q $&q"
+  set rp = $&rp
+  set q = $&q
+  destroy all
+
+  * varactor gate noise at 1 MHz offset
   reset
   noise v(xdut.xvar.gp) iprobe lin 1 1e6 1e6
   let svn = onoise_spectrum^2
   set svn = $&svn
+  destroy all
+
+  * Tail net noise at 1 MHz, at the net, because the pushing above is a DC
+  * transfer and input-referred noise would divide by the 1 MHz one.
+  reset
+  noise v(xdut.tail) iprobe lin 1 1e6 1e6
+  let svt = onoise_spectrum^2
+  if svt <= 0
+    echo "error: code $code: no noise at the tail net"
+    quit 1
+  end
+  set svt = $&svt
   destroy all
 
   * short-circuit noise current of the core at f0
@@ -116,6 +232,8 @@ foreach code 0 8 15
   echo "df 1e6" >> noise_c{$code}.txt
   echo "svn $svn" >> noise_c{$code}.txt
   echo "kv $kv" >> noise_c{$code}.txt
+  echo "svt $svt" >> noise_c{$code}.txt
+  echo "kt $kt" >> noise_c{$code}.txt
   echo code $code written
 end
 .endc

@@ -468,29 +468,207 @@ proc meas::step_ratios {ranges} {
 
 # Phase noise
 
-# Return the tank and frequency-noise terms of L(df) as plain ratios
-proc meas::phase_noise_terms {si rp q f0 v0 df svn kv} {
-    foreach name {si rp q f0 v0 df} {
-        set value [number $name [set $name]]
-        if {$value <= 0} {
-            error "phase noise needs a positive $name, got $value"
+# Check the inputs of the estimate, given as a dict, and return them as
+# numbers. The pushing kt may take either sign; every other input has a
+# physical sign, so a wrong one means that its reading failed.
+proc meas::phase_noise_inputs {inputs} {
+    if {[catch {dict size $inputs}]} {
+        error "phase noise inputs are not a dict of names and values: '$inputs'"
+    }
+    set checked [dict create]
+    foreach name {si rp q f0 v0 df svn kv svt kt} {
+        if {![dict exists $inputs $name]} {
+            error "phase noise input $name is missing"
         }
-        set $name $value
+        dict set checked $name [number $name [dict get $inputs $name]]
     }
-    set svn [number svn $svn]
-    set kv [number kv $kv]
-    if {$svn < 0} {
-        error "phase noise needs a non-negative svn, got $svn"
+    foreach name {si rp q f0 v0 df kv} {
+        if {[dict get $checked $name] <= 0} {
+            error "phase noise needs a positive $name, got [dict get $checked $name]"
+        }
     }
-    set tank [expr {$si * $rp**2 * ($f0 / (2.0 * $q * $df))**2 / $v0**2}]
-    set sfm [expr {$svn * $kv**2}]
-    set fm [expr {$sfm / (2.0 * $df**2)}]
-    return [dict create tank $tank fm $fm]
+    foreach name {svn svt} {
+        if {[dict get $checked $name] < 0} {
+            error "phase noise needs a non-negative $name, got [dict get $checked $name]"
+        }
+    }
+    return $checked
 }
 
-proc meas::phase_noise {si rp q f0 v0 df svn kv} {
-    set terms [phase_noise_terms $si $rp $q $f0 $v0 $df $svn $kv]
-    return [expr {10.0 * log10([dict get $terms tank] + [dict get $terms fm])}]
+# Return the tank, varactor and tail terms of L(df) as plain ratios, and
+# their sum in dBc/Hz as total
+proc meas::phase_noise_terms {inputs} {
+    set checked [phase_noise_inputs $inputs]
+    dict with checked {}
+    set tank [expr {$si * $rp**2 * ($f0 / (2.0 * $q * $df))**2 / $v0**2}]
+    set varactor [expr {$svn * $kv**2 / (2.0 * $df**2)}]
+    set tail [expr {$svt * $kt**2 / (2.0 * $df**2)}]
+    set total [expr {10.0 * log10($tank + $varactor + $tail)}]
+    return [dict create tank $tank varactor $varactor tail $tail total $total]
+}
+
+proc meas::phase_noise {inputs} {
+    return [dict get [phase_noise_terms $inputs] total]
+}
+
+proc meas::dbc_hz {what ratio} {
+    set ratio [number $what $ratio]
+    if {$ratio <= 0} {
+        error "$what is $ratio, so it has no level in dBc/Hz"
+    }
+    return [expr {10.0 * log10($ratio)}]
+}
+
+# Return the code with the highest total from a list of {code total} pairs.
+# The first of equal totals is kept.
+proc meas::worst_code {results} {
+    if {![llength $results]} {
+        error "worst code needs at least one result"
+    }
+    set worst {}
+    foreach result $results {
+        if {[llength $result] != 2} {
+            error "result '$result' is not a pair of code and total"
+        }
+        lassign $result code total
+        set total [number "total of code $code" $total]
+        if {$worst eq "" || $total > $highest} {
+            set worst $code
+            set highest $total
+        }
+    }
+    return $worst
+}
+
+# Frequency modulation
+
+# Return the instantaneous frequency as {times frequencies}, one point for
+# each period between successive rising crossings, placed at its middle
+proc meas::instantaneous_frequency {time values} {
+    set crossings [rising_crossings $time $values]
+    if {[llength $crossings] < 3} {
+        error "[llength $crossings] rising crossings found, at least 3 are needed for a frequency"
+    }
+    set times {}
+    set frequencies {}
+    foreach start [lrange $crossings 0 end-1] stop [lrange $crossings 1 end] {
+        lappend times [expr {($start + $stop) / 2.0}]
+        lappend frequencies [expr {1.0 / ($stop - $start)}]
+    }
+    return [list $times $frequencies]
+}
+
+# Solve the normal equations of a small least-squares fit in place
+proc meas::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $matrix $pivot $column] == 0.0} {
+            error "the fit is singular, the record is too short or too sparse"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $column]
+            lset matrix $column [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $column]
+            lset vector $column [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set index $column} {$index < $size} {incr index} {
+                lset matrix $row $index [expr {[lindex $matrix $row $index] - $factor * [lindex $matrix $column $index]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set index [expr {$row + 1}]} {$index < $size} {incr index} {
+            set sum [expr {$sum - [lindex $matrix $row $index] * [lindex $solution $index]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}
+
+# Fit offset + slope t + a sin(2 pi fm t) + b cos(2 pi fm t) and return the
+# dict {offset slope sine cosine}. The slope takes up a slow drift.
+proc meas::sine_fit {times values fm} {
+    check_pair $times $values
+    set fm [number fm $fm]
+    if {$fm <= 0} {
+        error "sine fit needs a positive modulation frequency, got $fm"
+    }
+    if {[llength $times] < 8} {
+        error "sine fit needs at least 8 points, got [llength $times]"
+    }
+    set omega [expr {2.0 * acos(-1.0) * $fm}]
+    set origin [lindex $times 0]
+    set matrix [lrepeat 4 [lrepeat 4 0.0]]
+    set vector [lrepeat 4 0.0]
+    foreach t $times value $values {
+        set basis [list 1.0 [expr {$t - $origin}] [expr {sin($omega * $t)}] [expr {cos($omega * $t)}]]
+        for {set row 0} {$row < 4} {incr row} {
+            set left [lindex $basis $row]
+            lset vector $row [expr {[lindex $vector $row] + $left * $value}]
+            for {set column 0} {$column < 4} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + $left * [lindex $basis $column]}]
+            }
+        }
+    }
+    lassign [solve $matrix $vector] offset slope sine cosine
+    return [dict create offset $offset slope $slope sine $sine cosine $cosine]
+}
+
+# Dynamic pushing of the tank frequency by the tail net at the modulation
+# frequency fm, from the record's samples with from <= t <= to. The pushing
+# is the frequency deviation over the tail modulation, signed by the part of
+# the deviation in phase with it. A tail modulation under 1 uV is taken as
+# none, because the pushing would be noise over noise.
+proc meas::dynamic_pushing {wave fm from to} {
+    set time [column $wave time]
+    set from [number from $from]
+    set to [number to $to]
+    set fm [number fm $fm]
+    if {$fm <= 0} {
+        error "dynamic pushing needs a positive modulation frequency, got $fm"
+    }
+    if {$from < [lindex $time 0] || $to > [lindex $time end] || $to <= $from} {
+        error [format "fit window %.4g to %.4g s is not inside the record (%.4g to %.4g s)" \
+            $from $to [lindex $time 0] [lindex $time end]]
+    }
+    if {($to - $from) * $fm < 2.0 - 1e-9} {
+        error [format "fit window of %.3g modulation periods, at least 2 are needed" [expr {($to - $from) * $fm}]]
+    }
+
+    lassign [window $time [column $wave vtank] $from $to] times values
+    lassign [instantaneous_frequency $times $values] frequency_times frequencies
+    set frequency_fit [sine_fit $frequency_times $frequencies $fm]
+    lassign [window $time [column $wave vtail] $from $to] times values
+    set tail_fit [sine_fit $times $values $fm]
+
+    set frequency_sine [dict get $frequency_fit sine]
+    set frequency_cosine [dict get $frequency_fit cosine]
+    set tail_sine [dict get $tail_fit sine]
+    set tail_cosine [dict get $tail_fit cosine]
+    set tail_power [expr {$tail_sine**2 + $tail_cosine**2}]
+    if {$tail_power < 1e-12} {
+        error "the tail net shows no modulation at [format %.4g $fm] Hz"
+    }
+    set deviation [expr {hypot($frequency_sine, $frequency_cosine)}]
+    set modulation [expr {sqrt($tail_power)}]
+    set in_phase [expr {($frequency_sine * $tail_sine + $frequency_cosine * $tail_cosine) / $tail_power}]
+    set quadrature [expr {($frequency_cosine * $tail_sine - $frequency_sine * $tail_cosine) / $tail_power}]
+    set phase [expr {atan2($quadrature, $in_phase) * 180.0 / acos(-1.0)}]
+    return [dict create deviation $deviation modulation $modulation pushing $in_phase \
+        phase_deg $phase carrier [dict get $frequency_fit offset]]
 }
 
 # Post scripts

@@ -22,25 +22,39 @@ proc noise_post {arguments} {
     }
 
     # Compute every code
-    set results {}
+    set levels [dict create]
+    set totals {}
     foreach code [lsort -integer [dict keys $paths]] {
         set path [dict get $paths $code]
+        puts "reading $path"
         set values [meas::read_values $path]
-        set inputs {}
-        foreach name {si rp q f0 v0 df svn kv} {
-            lappend inputs [meas::require $values $name $path]
-        }
-        set terms [meas::phase_noise_terms {*}$inputs]
-        set noise [meas::phase_noise {*}$inputs]
-        set fm [dict get $terms fm]
-        set fm_text [expr {$fm > 0 ? [format "%.2f dBc/Hz" [expr {10.0 * log10($fm)}]] : "none"}]
-        puts [format "code %d at %.3g MHz offset: tank %.2f dBc/Hz, frequency noise %s, phase-noise estimate %.2f dBc/Hz" \
-            $code [expr {[lindex $inputs 5] / 1e6}] [expr {10.0 * log10([dict get $terms tank])}] $fm_text $noise]
-        lappend results $noise
-    }
 
-    foreach noise $results {
-        meas::figure pn_dbc_hz $noise
+        # A noise or pushing reading of exactly zero means that the deck
+        # read nothing, so it fails here instead of dropping its term.
+        foreach name {svn svt kt} {
+            if {[dict exists $values $name] && [dict get $values $name] == 0} {
+                error "$path: $name is zero, so its reading failed"
+            }
+        }
+        if {[catch {meas::phase_noise_terms $values} terms]} {
+            error "$path: $terms"
+        }
+        foreach term {tank varactor tail} {
+            dict set levels $code $term [meas::dbc_hz "$term term of code $code" [dict get $terms $term]]
+        }
+        dict set levels $code total [dict get $terms total]
+        lappend totals [list $code [dict get $terms total]]
+        puts [format "code %d at %.3g MHz offset: tank %.2f dBc/Hz, varactor bias %.2f dBc/Hz, tail and bias low-frequency %.2f dBc/Hz, total %.2f dBc/Hz" \
+            $code [expr {[dict get $values df] / 1e6}] {*}[dict values [dict get $levels $code]]]
+    }
+    set worst [meas::worst_code $totals]
+    puts [format "worst code %d at %.2f dBc/Hz" $worst [dict get $levels $worst total]]
+
+    # Print the figures, one of each per code in code order
+    foreach {figure term} {pn_dbc_hz total pn_tank_dbc_hz tank pn_varactor_dbc_hz varactor pn_tail_dbc_hz tail} {
+        dict for {code level} $levels {
+            meas::figure $figure [dict get $level $term]
+        }
     }
 }
 

@@ -317,41 +317,171 @@ test steps-1.3 {zero width fails} -body {
 
 # Phase noise
 
+# Inputs of a reference case, with some replaced
+proc noise_inputs {args} {
+    return [dict merge {si 1e-22 rp 500 q 10 f0 2.4e9 v0 0.6 df 1e6 svn 1e-16 kv 1e8 svt 1e-18 kt 1e9} $args]
+}
+
 # Tank term with si 1e-22 A^2/Hz, rp 500 ohm, q 10, f0 2.4 GHz, v0 0.6 V, df 1 MHz:
 # f0 / (2 q df) is 120, so 1e-22 * 500^2 * 120^2 / 0.6^2 is 2.5e-17 * 14400 / 0.36,
 # which is 1e-12, and L is -120 dBc/Hz.
 test noise-1.1 {hand-computed tank term} -body {
-    meas::phase_noise 1e-22 500 10 2.4e9 0.6 1e6 0 1e8
-} -match within -result {1e-9 -120.0}
+    set terms [meas::phase_noise_terms [noise_inputs svn 0 svt 0]]
+    list [dict get $terms tank] [dict get $terms total]
+} -match within -result {1e-9 1e-12 -120.0}
 
-# Frequency noise alone with svn 1e-16 V^2/Hz and kv 100 MHz/V: sfm is
+# Varactor term alone with svn 1e-16 V^2/Hz and kv 100 MHz/V: sfm is
 # 1e-16 * 1e16, which is 1 Hz^2/Hz, over 2 * (1e6)^2 gives 5e-13, so L is
 # 10 log10(5e-13), which is -123.0103 dBc/Hz. The tank term is 1e-30 here.
-test noise-1.2 {frequency-noise term alone} -body {
-    list [meas::phase_noise 1e-40 500 10 2.4e9 0.6 1e6 1e-16 1e8] \
-        [meas::phase_noise 1e-40 500 10 2.4e9 0.6 1e6 1e-16 -1e8]
-} -match within -result {1e-6 -123.0103 -123.0103}
+test noise-1.2 {varactor term alone} -body {
+    set terms [meas::phase_noise_terms [noise_inputs si 1e-40 svt 0]]
+    list [dict get $terms varactor] [dict get $terms total]
+} -match within -result {1e-6 5e-13 -123.0103}
 
-# Both terms add to 1.5e-12, which is -118.2391 dBc/Hz
-test noise-1.3 {both terms add} -body {
-    meas::phase_noise 1e-22 500 10 2.4e9 0.6 1e6 1e-16 1e8
-} -match within -result {1e-6 -118.2391}
+# Tail term alone with svt 1e-18 V^2/Hz and kt 1 GHz/V: sfm is 1 Hz^2/Hz,
+# which gives 5e-13 and -123.0103 dBc/Hz again. A falling pushing gives the
+# same term.
+test noise-1.3 {tail term alone, either sign of the pushing} -body {
+    set rising [meas::phase_noise_terms [noise_inputs si 1e-40 svn 0]]
+    set falling [meas::phase_noise_terms [noise_inputs si 1e-40 svn 0 kt -1e9]]
+    list [dict get $rising tail] [dict get $rising total] [dict get $falling tail] [dict get $falling total]
+} -match within -result {1e-6 5e-13 -123.0103 5e-13 -123.0103}
 
-test noise-1.4 {non-positive inputs fail} -body {
-    set good {1e-22 500 10 2.4e9 0.6 1e6 1e-16 1e8}
+# Twice the pushing is four times the term, 2e-12 or -116.9897 dBc/Hz, and
+# ten times the noise ten times the term
+test noise-1.4 {tail term scales with kt squared and svt} -body {
+    list [dict get [meas::phase_noise_terms [noise_inputs kt 2e9]] tail] \
+        [dict get [meas::phase_noise_terms [noise_inputs svt 1e-17]] tail]
+} -match within -result {1e-9 2e-12 5e-12}
+
+# The three terms add to 2e-12, which is -116.9897 dBc/Hz
+test noise-1.5 {three terms add} -body {
+    set terms [meas::phase_noise_terms [noise_inputs]]
+    list {*}[dict values $terms] [meas::phase_noise [noise_inputs]]
+} -match within -result {1e-6 1e-12 5e-13 5e-13 -116.9897 -116.9897}
+
+test noise-1.6 {inputs of the wrong sign fail} -body {
     set codes {}
-    for {set index 0} {$index < 6} {incr index} {
+    foreach name {si rp q f0 v0 df kv} {
         foreach bad {0 -1} {
-            lappend codes [catch {meas::phase_noise {*}[lreplace $good $index $index $bad]}]
+            lappend codes [catch {meas::phase_noise [noise_inputs $name $bad]}]
         }
     }
-    lappend codes [catch {meas::phase_noise {*}[lreplace $good 6 6 -1e-18]}]
-    lappend codes [catch {meas::phase_noise {*}$good}]
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 0}
+    foreach name {svn svt} {
+        lappend codes [catch {meas::phase_noise [noise_inputs $name -1e-18]}]
+    }
+    lappend codes [catch {meas::phase_noise [noise_inputs kt -1e9]}]
+    lappend codes [catch {meas::phase_noise [noise_inputs]}]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0}
 
-test noise-1.5 {message names the input} -body {
-    meas::phase_noise 1e-22 500 0 2.4e9 0.6 1e6 0 1e8
-} -returnCodes error -result {phase noise needs a positive q, got 0.0}
+test noise-1.7 {message names the input} -body {
+    list [catch {meas::phase_noise [noise_inputs q 0]} message] $message \
+        [catch {meas::phase_noise [noise_inputs svt -1e-18]} message] $message
+} -result {1 {phase noise needs a positive q, got 0.0} 1 {phase noise needs a non-negative svt, got -1e-18}}
+
+test noise-1.8 {missing input fails} -body {
+    set messages {}
+    foreach name {svt kt si} {
+        catch {meas::phase_noise [dict remove [noise_inputs] $name]} message
+        lappend messages $message
+    }
+    set messages
+} -result {{phase noise input svt is missing} {phase noise input kt is missing} {phase noise input si is missing}}
+
+test noise-1.9 {garbled input fails} -body {
+    list [catch {meas::phase_noise [noise_inputs kt 1e9x]} message] $message \
+        [catch {meas::phase_noise [noise_inputs svt 0x10]} message] $message
+} -result {1 {kt is not a number: '1e9x'} 1 {svt is not a number: '0x10'}}
+
+test noise-1.10 {inputs that are not a dict fail} -body {
+    meas::phase_noise {si 1e-22 rp}
+} -returnCodes error -match glob -result {phase noise inputs are not a dict*}
+
+test noise-1.11 {level of a term} -body {
+    list [meas::dbc_hz tail 5e-13] [catch {meas::dbc_hz tail 0} message] $message
+} -match glob -result {-123.0102999566* 1 {tail is 0.0, so it has no level in dBc/Hz}}
+
+# Worst code
+
+test worst-1.1 {highest total wins in either order} -body {
+    list [meas::worst_code {{0 -118.0} {8 -117.2}}] [meas::worst_code {{8 -117.2} {0 -118.0}}] \
+        [meas::worst_code {{0 -118.1} {8 -116.9} {15 -117.7}}]
+} -result {8 8 8}
+
+test worst-1.2 {first of equal totals} -body {
+    list [meas::worst_code {{15 -117.0} {0 -117.0}}] [meas::worst_code {{3 -120.0}}]
+} -result {15 3}
+
+test worst-1.3 {empty or garbled results fail} -body {
+    list [catch {meas::worst_code {}} message] $message \
+        [catch {meas::worst_code {{0 -118.0} {8 high}}} message] $message \
+        [catch {meas::worst_code {{0 -118.0} {8}}} message] $message
+} -result {1 {worst code needs at least one result} 1 {total of code 8 is not a number: 'high'} 1 {result '8' is not a pair of code and total}}
+
+# Frequency modulation
+
+# A 1 GHz carrier modulated by dev sin(2 pi fm t), with the tail net at
+# 0.7 V + amp sin(2 pi fm t + lag) and an optional frequency drift
+proc fm_wave {dev amp fm {lag 0.0} {drift 0.0} {stop 250e-9}} {
+    set phase "$::two_pi * (1e9 * \$t + 0.5 * $drift * \$t * \$t) - $dev / $fm * cos($::two_pi * $fm * \$t)"
+    return [make_wave $stop 5e-12 [list \
+        vtank "sin($phase)" \
+        vtail "0.7 + $amp * sin($::two_pi * $fm * \$t + $lag)"]]
+}
+
+test fm-1.1 {sine fit with a known answer} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index < 200} {incr index} {
+        set t [expr {$index * 1e-8}]
+        lappend times $t
+        lappend values [expr {0.5 + 2e5 * $t + 0.03 * sin($two_pi * 1e6 * $t) - 0.04 * cos($two_pi * 1e6 * $t)}]
+    }
+    dict values [meas::sine_fit $times $values 1e6]
+} -match within -result {1e-9 0.5 2e5 0.03 -0.04}
+
+test fm-1.2 {instantaneous frequency of a steady sine} -body {
+    set wave [make_wave 20e-9 5e-12 [list vtank [sine 0.5 2.4e9]]]
+    lassign [meas::instantaneous_frequency [dict get $wave time] [dict get $wave vtank]] times frequencies
+    list [llength $frequencies] [tcl::mathfunc::min {*}$frequencies] [tcl::mathfunc::max {*}$frequencies]
+} -match within -result {1e-5 46 2.4e9 2.4e9}
+
+# A deviation of 2 MHz against 5 mV is 400 MHz/V. Averaging the frequency
+# over one carrier period lowers it by sinc(pi fm / f0), 1.6e-4 at 10 MHz.
+test fm-1.3 {dynamic pushing with a known answer} -body {
+    set reading [meas::dynamic_pushing [fm_wave 2e6 5e-3 10e6] 10e6 50e-9 250e-9]
+    list [dict get $reading deviation] [dict get $reading modulation] [dict get $reading pushing] \
+        [dict get $reading carrier]
+} -match within -result {1e-3 2e6 5e-3 4e8 1e9}
+
+test fm-1.4 {falling frequency gives a negative pushing} -body {
+    set reading [meas::dynamic_pushing [fm_wave -2e6 5e-3 10e6] 10e6 50e-9 250e-9]
+    list [dict get $reading pushing] [expr {abs([dict get $reading phase_deg])}]
+} -match within -result {1e-3 -4e8 180.0}
+
+# With the tail net leading by 30 degrees, only cos(30) of the deviation is
+# in phase, and the frequency lags by 30 degrees
+test fm-1.5 {phase lag} -body {
+    set reading [meas::dynamic_pushing [fm_wave 2e6 5e-3 10e6 [expr {$two_pi / 12.0}]] 10e6 50e-9 250e-9]
+    list [dict get $reading pushing] [dict get $reading phase_deg]
+} -match within -result {1e-3 3.4641e8 -30.0}
+
+# A drift of 10 MHz/us on the carrier is taken up by the fit's slope
+test fm-1.6 {drift does not bias the pushing} -body {
+    dict get [meas::dynamic_pushing [fm_wave 2e6 5e-3 10e6 0.0 1e13] 10e6 50e-9 250e-9] pushing
+} -match within -result {2e-3 4e8}
+
+test fm-1.7 {fewer than two modulation periods fail} -body {
+    meas::dynamic_pushing [fm_wave 2e6 5e-3 10e6] 10e6 100e-9 250e-9
+} -returnCodes error -result {fit window of 1.5 modulation periods, at least 2 are needed}
+
+test fm-1.8 {window outside the record fails} -body {
+    meas::dynamic_pushing [fm_wave 2e6 5e-3 10e6] 10e6 50e-9 300e-9
+} -returnCodes error -match glob -result {fit window * is not inside the record*}
+
+test fm-1.9 {unmodulated tail fails} -body {
+    meas::dynamic_pushing [fm_wave 2e6 0.0 10e6] 10e6 50e-9 250e-9
+} -returnCodes error -match glob -result {the tail net shows no modulation at 1e+07 Hz}
 
 # Settled readings
 
@@ -560,27 +690,82 @@ test tuning_post-1.6 {missing levels file fails} -body {
 
 # Noise post script
 
+# Code 2 has the reference inputs, 2e-12 or -116.9897 dBc/Hz in all. Code 10
+# has twice the pushing, so its tail term is 2e-12 (-116.9897 dBc/Hz) and its
+# total 3.5e-12 (-114.5593 dBc/Hz).
+proc noise_text {args} {
+    set text ""
+    dict for {name value} [noise_inputs {*}$args] {
+        append text "$name $value\n"
+    }
+    return $text
+}
+
 set noise_folder [fresh_folder noise]
-write_text [file join $noise_folder noise_c2.txt] \
-    "# code 2\nsi 1e-22\nrp 500\nq 10\nf0 2.4e9\nv0 0.6\ndf 1e6\nsvn 0\nkv 1e8\n"
-write_text [file join $noise_folder noise_c10.txt] \
-    "si 1e-22\nrp 500\nq 10\nf0 2.4e9\nv0 0.6\ndf 1e6\nsvn 1e-16\nkv 1e8\n"
+write_text [file join $noise_folder noise_c2.txt] "# code 2\n[noise_text]"
+write_text [file join $noise_folder noise_c10.txt] [noise_text kt 2e9]
 
-test noise_post-1.1 {one figure per code in code order} -body {
+test noise_post-1.1 {figures per code in code order} -body {
     lassign [run_post noise_post.tcl $noise_folder] code output
-    list $code [figure_values $output pn_dbc_hz] [llength [figures $output]] [stray_lines $output]
-} -match glob -result {0 {-120 -118.239*} 4 {}}
+    list $code [figure_names $output] [stray_lines $output]
+} -result {0 {pn_dbc_hz pn_dbc_hz pn_tank_dbc_hz pn_tank_dbc_hz pn_varactor_dbc_hz pn_varactor_dbc_hz pn_tail_dbc_hz pn_tail_dbc_hz} {}}
 
-test noise_post-1.2 {no noise file fails} -body {
+test noise_post-1.2 {terms and totals} -body {
+    lassign [run_post noise_post.tcl $noise_folder] code output
+    concat [figure_values $output pn_dbc_hz] [figure_values $output pn_tank_dbc_hz] \
+        [figure_values $output pn_varactor_dbc_hz] [figure_values $output pn_tail_dbc_hz]
+} -match within -result {1e-6 -116.9897 -114.5593 -120 -120 -123.0103 -123.0103 -123.0103 -116.9897}
+
+test noise_post-1.3 {worst code in either order} -body {
+    set folder [fresh_folder noise_swapped]
+    write_text [file join $folder noise_c2.txt] [noise_text kt 2e9]
+    write_text [file join $folder noise_c10.txt] [noise_text]
+    lassign [run_post noise_post.tcl $noise_folder] code first
+    lassign [run_post noise_post.tcl $folder] code second
+    list [lsearch -inline -glob [split $first \n] "worst code*"] [lsearch -inline -glob [split $second \n] "worst code*"]
+} -result {{worst code 10 at -114.56 dBc/Hz} {worst code 2 at -114.56 dBc/Hz}}
+
+test noise_post-1.4 {each term is printed per code} -body {
+    lassign [run_post noise_post.tcl $noise_folder] code output
+    lsearch -inline -glob [split $output \n] "code 10 at*"
+} -result {code 10 at 1 MHz offset: tank -120.00 dBc/Hz, varactor bias -123.01 dBc/Hz, tail and bias low-frequency -116.99 dBc/Hz, total -114.56 dBc/Hz}
+
+test noise_post-1.5 {no noise file fails} -body {
     lassign [run_post noise_post.tcl [fresh_folder noise_empty]] code output
     list $code [error_lines $output]
 } -match glob -result {1 {{error: no noise_c<code>.txt file in *}}}
 
-test noise_post-1.3 {missing key fails} -body {
+test noise_post-1.6 {missing key fails} -body {
     set folder [fresh_folder noise_short]
-    write_text [file join $folder noise_c0.txt] "si 1e-22\nrp 500\nq 10\nf0 2.4e9\nv0 0.6\ndf 1e6\nsvn 0\n"
+    write_text [file join $folder noise_c0.txt] [noise_text]
+    write_text [file join $folder noise_c8.txt] [string map [list "svt 1e-18\n" ""] [noise_text]]
     lassign [run_post noise_post.tcl $folder] code output
     list $code [error_lines $output] [figures $output]
-} -match glob -result {1 {{error: *noise_c0.txt has no kv}} {}}
+} -match glob -result {1 {{error: *noise_c8.txt: phase noise input svt is missing}} {}}
+
+test noise_post-1.7 {garbled pushing fails} -body {
+    set folder [fresh_folder noise_garbled]
+    write_text [file join $folder noise_c0.txt] [noise_text kt 7.0e8.5]
+    lassign [run_post noise_post.tcl $folder] code output
+    list $code [error_lines $output] [figures $output]
+} -match glob -result {1 {{error: *noise_c0.txt line 10: value of kt is not a number: '7.0e8.5'}} {}}
+
+test noise_post-1.8 {zero readings fail} -body {
+    set messages {}
+    foreach name {svn svt kt} {
+        set folder [fresh_folder noise_zero_$name]
+        write_text [file join $folder noise_c0.txt] [noise_text $name 0]
+        lassign [run_post noise_post.tcl $folder] code output
+        lappend messages $code [error_lines $output]
+    }
+    set messages
+} -match glob -result {1 {{error: *noise_c0.txt: svn is zero, so its reading failed}} 1 {{error: *noise_c0.txt: svt is zero, so its reading failed}} 1 {{error: *noise_c0.txt: kt is zero, so its reading failed}}}
+
+test noise_post-1.9 {negative noise fails} -body {
+    set folder [fresh_folder noise_negative]
+    write_text [file join $folder noise_c0.txt] [noise_text svt -1e-18]
+    lassign [run_post noise_post.tcl $folder] code output
+    list $code [error_lines $output]
+} -match glob -result {1 {{error: *noise_c0.txt: phase noise needs a non-negative svt, got -1e-18}}}
 
 ::tcltest::cleanupTests
