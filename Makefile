@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LINE := build/line/ilirez_line.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists line sim test check clean plots crossings
+.PHONY: all netlists line sim test check clean plots crossings once
 
 all: netlists line
 
@@ -52,3 +52,28 @@ plots:
 crossings: all
 	signoff sim benches/crossings.toml tuning negres \
 	    --corner ff_hot_low,ss_cold_passives_low,ff_hot_passives_high --samples 0
+
+# Once-only checks outside CI. The tail-current check runs a copy of the core
+# in which a 0 V source takes the place of rwire_tail, with a copy of the
+# fixture around it. Both copies are made here from the current files, so
+# they follow the core as it changes.
+SENSE := build/once/ilirez_core_sense.spice build/once/fixture_sense.spice
+
+build/once/ilirez_core_sense.spice: spice/ilirez_core.spice
+	@mkdir -p build/once
+	sed -e 's/^\.subckt ilirez_core /.subckt ilirez_core_sense /' \
+	    -e 's/^\.ends ilirez_core$$/.ends ilirez_core_sense/' \
+	    -e 's/^rwire_tail tail_pair tail .*/vsense_tail tail_pair tail 0\nhsense_tail tail_current vss vsense_tail 1/' $< > $@
+	@grep -q '^\.subckt ilirez_core_sense ' $@ && grep -q '^vsense_tail ' $@ || \
+	    { echo "$< has no ilirez_core subcircuit with a 'rwire_tail tail_pair tail' line"; rm -f $@; exit 1; }
+
+build/once/fixture_sense.spice: benches/fixture.spice
+	@mkdir -p build/once
+	sed -e 's#^\.include \.\./spice/ilirez_core\.spice#.include ilirez_core_sense.spice#' \
+	    -e 's#^\.include \.\./#.include ../../#' \
+	    -e 's/^\(xdut .*\) ilirez_core$$/\1 ilirez_core_sense/' $< > $@
+	@grep -q '^\.include ilirez_core_sense\.spice' $@ && grep -q '^xdut .* ilirez_core_sense$$' $@ || \
+	    { echo "$< has no core include or xdut line to redirect"; rm -f $@; exit 1; }
+
+once: all $(SENSE)
+	signoff sim benches/once.toml tail_sense pushing_fm --corner tt --samples 0

@@ -469,8 +469,8 @@ proc meas::step_ratios {ranges} {
 # Phase noise
 
 # Check the inputs of the estimate, given as a dict, and return them as
-# numbers. The pushing kt may take either sign; every other input has a
-# physical sign, so a wrong one means that its reading failed.
+# numbers. The pushing kt may take either sign. Every other input has a
+# physical sign, and a wrong one means that its reading failed.
 proc meas::phase_noise_inputs {inputs} {
     if {[catch {dict size $inputs}]} {
         error "phase noise inputs are not a dict of names and values: '$inputs'"
@@ -627,12 +627,13 @@ proc meas::sine_fit {times values fm} {
     return [dict create offset $offset slope $slope sine $sine cosine $cosine]
 }
 
-# Dynamic pushing of the tank frequency by the tail net at the modulation
-# frequency fm, from the record's samples with from <= t <= to. The pushing
-# is the frequency deviation over the tail modulation, signed by the part of
-# the deviation in phase with it. A tail modulation under 1 uV is taken as
-# none, because the pushing would be noise over noise.
-proc meas::dynamic_pushing {wave fm from to} {
+# Dynamic pushing of the tank frequency by the column source (the tail net
+# by default) at the modulation frequency fm, from the record's samples with
+# from <= t <= to. The pushing is the frequency deviation over the source's
+# modulation, signed by the part of the deviation in phase with it. A
+# modulation under 1e-6 (1 uV or 1 uA) is taken as none, because the pushing
+# would then be noise over noise.
+proc meas::dynamic_pushing {wave fm from to {source vtail}} {
     set time [column $wave time]
     set from [number from $from]
     set to [number to $to]
@@ -651,21 +652,21 @@ proc meas::dynamic_pushing {wave fm from to} {
     lassign [window $time [column $wave vtank] $from $to] times values
     lassign [instantaneous_frequency $times $values] frequency_times frequencies
     set frequency_fit [sine_fit $frequency_times $frequencies $fm]
-    lassign [window $time [column $wave vtail] $from $to] times values
-    set tail_fit [sine_fit $times $values $fm]
+    lassign [window $time [column $wave $source] $from $to] times values
+    set source_fit [sine_fit $times $values $fm]
 
     set frequency_sine [dict get $frequency_fit sine]
     set frequency_cosine [dict get $frequency_fit cosine]
-    set tail_sine [dict get $tail_fit sine]
-    set tail_cosine [dict get $tail_fit cosine]
-    set tail_power [expr {$tail_sine**2 + $tail_cosine**2}]
-    if {$tail_power < 1e-12} {
-        error "the tail net shows no modulation at [format %.4g $fm] Hz"
+    set source_sine [dict get $source_fit sine]
+    set source_cosine [dict get $source_fit cosine]
+    set source_power [expr {$source_sine**2 + $source_cosine**2}]
+    if {$source_power < 1e-12} {
+        error "$source shows no modulation at [format %.4g $fm] Hz"
     }
     set deviation [expr {hypot($frequency_sine, $frequency_cosine)}]
-    set modulation [expr {sqrt($tail_power)}]
-    set in_phase [expr {($frequency_sine * $tail_sine + $frequency_cosine * $tail_cosine) / $tail_power}]
-    set quadrature [expr {($frequency_cosine * $tail_sine - $frequency_sine * $tail_cosine) / $tail_power}]
+    set modulation [expr {sqrt($source_power)}]
+    set in_phase [expr {($frequency_sine * $source_sine + $frequency_cosine * $source_cosine) / $source_power}]
+    set quadrature [expr {($frequency_cosine * $source_sine - $frequency_sine * $source_cosine) / $source_power}]
     set phase [expr {atan2($quadrature, $in_phase) * 180.0 / acos(-1.0)}]
     return [dict create deviation $deviation modulation $modulation pushing $in_phase \
         phase_deg $phase carrier [dict get $frequency_fit offset]]

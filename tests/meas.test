@@ -481,7 +481,15 @@ test fm-1.8 {window outside the record fails} -body {
 
 test fm-1.9 {unmodulated tail fails} -body {
     meas::dynamic_pushing [fm_wave 2e6 0.0 10e6] 10e6 50e-9 250e-9
-} -returnCodes error -match glob -result {the tail net shows no modulation at 1e+07 Hz}
+} -returnCodes error -result {vtail shows no modulation at 1e+07 Hz}
+
+# Against a current column of -0.1 mA sin(2 pi fm t), the same deviation is
+# -20 GHz/A
+test fm-1.10 {pushing against another column} -body {
+    set wave [fm_wave 2e6 5e-3 10e6]
+    dict set wave ipair [lmap t [dict get $wave time] {expr {-1e-4 * sin($two_pi * 10e6 * $t)}}]
+    dict get [meas::dynamic_pushing $wave 10e6 50e-9 250e-9 ipair] pushing
+} -match within -result {1e-3 -2e10}
 
 # Settled readings
 
@@ -767,5 +775,55 @@ test noise_post-1.9 {negative noise fails} -body {
     lassign [run_post noise_post.tcl $folder] code output
     list $code [error_lines $output]
 } -match glob -result {1 {{error: *noise_c0.txt: phase noise needs a non-negative svt, got -1e-18}}}
+
+# Pushing post script
+
+# A 10 MHz modulation keeps the record short. The deviation of 2 MHz is
+# 400 MHz/V against 5 mV of tail net and -20 MHz/mA against -0.1 mA of pair
+# current. The static pushing is given as 500 MHz/V and -25 MHz/mA.
+proc write_pushing {folder {static "kt 5e8\nki -2.5e10\nkv 1e8\nfm 1e7\nsettle 50e-9\n"}} {
+    write_text [file join $folder pushing_static.txt] $static
+    set wave [fm_wave 2e6 5e-3 10e6 0.0 0.0 260e-9]
+    dict set wave ipair [lmap t [dict get $wave time] {expr {-1e-4 * sin($::two_pi * 10e6 * $t)}}]
+    set record [dict create]
+    foreach {name values} $wave {
+        dict set record $name [lrange $values 10000 end]
+    }
+    write_wave [file join $folder pushing_fm.dat] $record
+}
+
+set pushing_folder [fresh_folder pushing]
+write_pushing $pushing_folder
+
+test pushing_post-1.1 {figures with a known answer} -body {
+    lassign [run_post pushing_post.tcl $pushing_folder] code output
+    list $code [figure_names $output] [stray_lines $output]
+} -result {0 {pushing_dynamic_mhz_per_v pushing_static_mhz_per_v pushing_phase_deg pushing_ratio pushing_dynamic_mhz_per_ma pushing_static_mhz_per_ma pushing_current_ratio} {}}
+
+test pushing_post-1.2 {figure values} -body {
+    lassign [run_post pushing_post.tcl $pushing_folder] code output
+    set figures [figures $output]
+    lmap name {pushing_dynamic_mhz_per_v pushing_static_mhz_per_v pushing_ratio pushing_dynamic_mhz_per_ma
+        pushing_static_mhz_per_ma pushing_current_ratio} {dict get $figures $name}
+} -match within -result {1e-3 400 500 0.8 -20 -25 0.8}
+
+test pushing_post-1.3 {tail net impedances} -body {
+    lassign [run_post pushing_post.tcl $pushing_folder] code output
+    lsearch -inline -glob [split $output \n] "dynamic pushing * MHz/mA*"
+} -result {dynamic pushing -20 MHz/mA against the static -25 MHz/mA, tail net -50 ohm running against -50 ohm at the balanced point}
+
+test pushing_post-1.4 {record before the end of settling fails} -body {
+    set folder [fresh_folder pushing_early]
+    write_pushing $folder "kt 5e8\nki -2.5e10\nkv 1e8\nfm 1e7\nsettle 80e-9\n"
+    lassign [run_post pushing_post.tcl $folder] code output
+    list $code [error_lines $output] [figures $output]
+} -match glob -result {1 {{error: record starts at 5e-08 s, before the end of settling at 8e-08 s}} {}}
+
+test pushing_post-1.5 {missing static pushing fails} -body {
+    set folder [fresh_folder pushing_short]
+    write_pushing $folder "kt 5e8\nkv 1e8\nfm 1e7\nsettle 50e-9\n"
+    lassign [run_post pushing_post.tcl $folder] code output
+    list $code [error_lines $output]
+} -match glob -result {1 {{error: *pushing_static.txt has no ki}}}
 
 ::tcltest::cleanupTests
