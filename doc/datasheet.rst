@@ -224,45 +224,159 @@ Phase noise estimate
 --------------------
 
 The phase noise is an estimate, because ngspice has no periodic noise
-analysis and its devices are silent in a transient:
+analysis and its devices are silent in a transient. It is the sum of a tank
+term and two frequency-noise terms:
 
-L(df) = 10 log10( S_i R_p^2 (f0 / (2 Q df))^2 / V0^2 + S_fm / (2 df^2) )
+L(df) = 10 log10( S_i R_p^2 (f0 / (2 Q df))^2 / V0^2 + (S_fm,var + S_fm,lf) / (2 df^2) )
 
 S_i is 4kT/R_p plus the short-circuit noise current of the core at its
 balanced point from ``.noise`` at f0. R_p and Q come from the tank's AC
-admittance at the balanced point, its loss being the net conductance plus
-(gm_n + gm_p)/2. f0 and V0 come from a transient. S_fm is the ``.noise``
-voltage of one varactor gate at 1 MHz times the square of the large-signal
-tuning gain between 0.7 and 0.9 V. Taking the active noise at the balanced
-point, where every device conducts, and one gate's noise in place of the
-gates' common mode makes the estimate pessimistic. It leaves out flicker and
-tail-noise up-conversion.
+admittance at the small-signal resonance f_small of the balanced point. In
+the same AC run the pair's admittance is read at the ports and inner nets,
+as its differential current through the feed wires ``rwire_pp`` and
+``rwire_pn`` over the tank voltage. The loss is the net conductance plus the
+pair's negative conductance, so it holds everything but the pair, whose own
+noise is already in S_i. The feed-wire resistance is read from a copy of the
+same kit resistor in the bench, driven alone, so it follows the resistor
+corner and the temperature. The bench copy must keep the drawn size of
+``rwire_pp``. f0 and V0 come from a transient.
+
+S_fm,var is the frequency noise of the varactor bias: the ``.noise`` voltage
+of one varactor gate at 1 MHz times the square of the local tuning gain kv,
+taken between tune 0.7 and 0.9 V. A kv that is not positive fails the run.
+
+S_fm,lf is the frequency noise from the low-frequency noise of the tail and
+its bias: the ``.noise`` voltage S_vt of the tail net at 1 MHz times the
+square of the static pushing K_tail against that net. The noise is taken at
+the net and never referred to an input, because input-referred noise would
+divide by the 1 MHz transfer while the pushing is a DC one. K_tail comes
+from the operating point and a transient at reference currents of 95 and
+105 uA. The reference also moves vref, which the varactor sees against
+vtune, so that share is taken out with kv:
+
+K_tail = (f_105 - f_95 + kv (vref_105 - vref_95)) / (vt_105 - vt_95)
+
+Every transient is 80 ns from its own enabled balanced point with the same
+seeded kick, and is read over 40 cycles after 60 ns. A measure that finds no
+crossing, or a swing under 0.2 V, fails the run. Taking the active noise at
+the balanced point, where every device conducts, and one gate's noise in
+place of the gates' common mode makes the estimate pessimistic. Below code 8
+the parked b3 varactor segment also sees vref, against vdd, and kv does not
+include that part of the vref share.
+
+At tt, from ``signoff sim signoff/ilirez.toml noise --corner tt`` on the
+schematic:
 
 .. list-table::
    :header-rows: 1
 
-   * - Code 8, 1 MHz offset
-     - tt
-     - ss_cold
-     - ff_hot
+   * - 1 MHz offset, tt
+     - code 0
+     - code 8
+     - code 15
    * - tank term (dBc/Hz)
-     - -124.0
-     - -125.9
-     - -122.2
-   * - frequency-noise term (dBc/Hz)
+     - -123.8
+     - -124.2
+     - -124.3
+   * - varactor bias term (dBc/Hz)
+     - -119.5
      - -118.2
-     - -120.9
-     - -116.3
+     - -118.9
+   * - tail and bias low-frequency term (dBc/Hz)
+     - -95.4
+     - -98.3
+     - -101.4
    * - total (dBc/Hz)
-     - -117.2
-     - -119.7
-     - -115.3
+     - -95.3
+     - -98.2
+     - -101.3
+   * - R_p (ohm) and Q
+     - 345, 13.7
+     - 275, 12.0
+     - 239, 11.1
+   * - K_tail (MHz/V)
+     - 983
+     - 701
+     - 490
+   * - frequency change from 95 to 105 uA (MHz)
+     - -20.25
+     - -16.37
+     - -12.57
+   * - vref share taken out, kv dvref (MHz)
+     - 4.25
+     - 4.97
+     - 4.59
 
-The worst of codes 0, 8 and 15 is -115.3 dBc/Hz at ff_hot, against the
-specification's -108 dBc/Hz, and the typical figure of -117.2 dBc/Hz meets the
-stretch figure of -115 dBc/Hz. The frequency noise of the varactor bias still
-dominates. A slower vref filter would lower it further, at the cost of a
-longer frequency settling after enable.
+S_vt is 6.03e-16 V^2/Hz (24.6 nV/rtHz) at every code, and the tail net
+moves by -16.3 mV from 95 to 105 uA. The feed wire reads 0.184 ohm and the
+pair's negative conductance 12.8 mS. The loss now leaves out the pair's own
+conductance, so R_p and Q read 17 to 26% higher than with the earlier loss
+of net conductance plus (gm_n + gm_p)/2, and the tank term is about 0.14 dB
+lower.
+
+The low-frequency term dominates every code by 17 dB or more, and the worst
+code 0 misses the specification's -108 dBc/Hz by 12.7 dB. In ``.noise``, the
+reference diode XMD of ilirez_tail gives 89% of the noise power at the tail
+net, most of it flicker. The 24-unit mirror copies it to the tail, because
+the 500 ohm gate resistor filters only far above 1 MHz. See
+doc/failures.rst.
+
+Checks of the low-frequency term
+--------------------------------
+
+Two checks of the low-frequency term are kept outside CI, because one of
+them runs for minutes. ``make once`` runs both at tt, at code 8 and tune
+0.8 V, from ``benches/once.toml``.
+
+``tail_sense`` runs a copy of the core in which a 0 V source takes the place
+of ``rwire_tail``. ``make once`` writes that copy, and a copy of the fixture
+around it, from the current files. The deck reads the ``.noise`` of the tail
+current at 1 MHz through a 1 ohm CCVS and the pushing against that current
+with the same vref correction, and computes the term both ways. The two
+agree if the noise at the tail net is a current, and the ratio of the two
+noises is then the impedance that the tail current sees at the net.
+
+``pushing_fm`` injects a 1 MHz current of 2% of the tail current (45.4 uA)
+into the tail net from the enabled balanced point. After 300 ns of settling,
+two modulation periods are read. The instantaneous frequency from the
+zero crossings and the tail net are fitted to a 1 MHz sine with an offset
+and a drift, and the dynamic pushing is the part of the frequency deviation
+in phase with the modulation. The tail current is read from the drop across
+``rwire_tail`` and a bench copy of that resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check, tt, code 8
+     - tail net
+     - tail current
+   * - tail_sense: low-frequency term (dBc/Hz)
+     - -98.31
+     - -98.31
+   * - tail_sense: static pushing
+     - 717 MHz/V
+     - -53.2 MHz/mA
+   * - tail_sense: impedance at the tail net, static and from the noises (ohm)
+     - 74.2
+     - 74.3
+   * - pushing_fm: static pushing
+     - 699 MHz/V
+     - -53.2 MHz/mA
+   * - pushing_fm: dynamic pushing at 1 MHz
+     - 479 MHz/V
+     - -48.6 MHz/mA
+
+The terms agree to 0.01 dB, so the noise at the tail net is the tail
+current's. Against the tail current, the dynamic pushing is 0.91 of the
+static one, and the frequency lags the tail net by 1.0 degree, so the
+estimate's tail term is about 0.8 dB pessimistic. Against the tail net the
+ratio is only 0.69, because the running VCO's tail net answers the current
+with 101 ohm, not the 76 ohm of the balanced point. The estimate takes both
+the noise and the pushing at the balanced point, where that impedance
+cancels. The tail net in ``tail_sense`` is the pair's side of the 0 V
+source, so its pushing differs slightly from the noise bench's. The
+``pushing_fm`` transient takes about 8 minutes on one thread, and
+``tail_sense`` about 1 minute.
 
 Crossing corners
 ----------------

@@ -86,3 +86,18 @@ the stretch figure of -115 dBc/Hz, and its frequency-noise term, from the
 varactor gate bias, was 9 dB above the tank term. The filter resistor was
 doubled to 100 kohm, so the corner is 160 kHz. The cost is a slower frequency
 settling after enable, which the synthesizer's loop tracks.
+
+Tail flicker put the phase noise 13 dB over the limit
+-----------------------------------------------------
+
+The phase-noise estimate first left out the low-frequency noise of the tail
+and its bias. Once it was counted, as the ``.noise`` voltage at the tail net
+times the static pushing against that net, the estimate at tt rose from
+-117.2 to -98.2 dBc/Hz at code 8, and to -95.3 dBc/Hz at code 0, against the
+specification's -108 dBc/Hz. The tail-current check and the dynamic pushing
+at 1 MHz confirm the term within 1 dB. The pushing is 490 to 983 MHz/V over the codes
+once the vref share is taken out. The noise is the flicker of the reference
+diode XMD in ilirez_tail, which the 24-unit mirror copies to the tail. The
+gate resistor was cut from 5 kohm to 500 ohm for start-up (see above), so it
+filters nothing near 1 MHz. This failure is open, and the phase-noise rows
+miss until the tail or its bias is changed.

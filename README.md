@@ -70,7 +70,9 @@ must be on `PATH`. With those in place:
 `make sim` runs the whole VCO at the typical corner and prints its frequency,
 amplitude, buffer swing and power. `make test` runs the tcltest files under
 tests/. `make plots` redraws the datasheet plots from the last sign-off run
-and needs gnuplot.
+and needs gnuplot. `make once` runs the two checks of the phase-noise
+estimate that are kept outside CI (see doc/datasheet.rst) at the typical
+corner, in about 9 minutes.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list. This version
