@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LINE := build/line/ilirez_line.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists line sim test check clean plots crossings
+.PHONY: all netlists line sim test check clean plots crossings once
 
 all: netlists line
 
@@ -52,3 +52,7 @@ plots:
 crossings: all
 	signoff sim benches/crossings.toml tuning negres \
 	    --corner ff_hot_low,ss_cold_passives_low,ff_hot_passives_high --samples 0
+
+# Device-probe against port start-up ratio, run once outside CI
+once: all
+	signoff sim benches/once.toml negres_probe --corner tt --samples 0 --schematic

@@ -14,6 +14,12 @@ iprobe tank_n tank_p dc 0 ac 1
 xline_alone line_p line_n ilirez_line
 iline line_n line_p dc 0 ac 1
 
+* Copy of the pair's feed resistor, read with 1 A of AC current, so the pair
+* current is known at the corner and temperature of the run. It must keep the
+* drawn size of rwire_pp in the core.
+rfeed_copy feed_copy 0 sky130_fd_pr__res_generic_m4 w=10 l=40
+ifeed_copy 0 feed_copy dc 0 ac 1
+
 * a varactor alone, at the core's vref, for its Q
 xvaractor var_p var_n var_tune var_ref var_b3 vdd 0 ilirez_varactor
 vvar_ref var_ref 0 {vref_probe}
@@ -31,45 +37,68 @@ ivar var_n var_p dc 0 ac 1
 set num_threads=1
 
 * Per code: the tank's net conductance at its small-signal resonance, and the
-* pair's negative conductance (gm_n + gm_p)/2 from the same operating point.
-* The loss is their sum, so nothing is taken with the core switched off.
+* pair's negative conductance from the AC current through its feed resistors,
+* both from the same operating point and AC run. The rest of the tank loses
+* their sum, so nothing is taken with the core switched off.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
+  save v(tank_p) v(tank_n) v(line_p) v(line_n) v(feed_copy) v(xdut.tp_pair) v(xdut.tn_pair) v(xdut.vref)
   op
-  let gm_n = @m.xdut.xpair.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let gm_p = @m.xdut.xpair.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let negative_g = (gm_n + gm_p)/2
-  set negative_g = $&negative_g
   let tank_cm = v(tank_p)
   let vref_op = v(xdut.vref)
   print tank_cm vref_op
 
   ac lin 561 1.8e9 3.2e9
+
+  * tank, line and pair admittances
   let y_tank = 1/(v(tank_p) - v(tank_n))
   let y_line = 1/(v(line_p) - v(line_n))
+  let i_pair = ((v(tank_p) - v(xdut.tp_pair)) - (v(tank_n) - v(xdut.tn_pair)))/(2*v(feed_copy))
+  let y_pair = i_pair/(v(tank_p) - v(tank_n))
   let b_tank = imag(y_tank)
   let g_tank = real(y_tank)
+  let g_pair = -real(y_pair)
   let b_core = imag(y_tank) - imag(y_line)
+  let r_copy = real(v(feed_copy))
+
+  * read them at the small-signal resonance
+  let f_small = -1
   meas ac f_small when b_tank=0 cross=1
+  if f_small < 0
+    echo "error: code $code has no small-signal resonance from 1.8 to 3.2 GHz"
+  end
+  let g_net = 1e30
+  let g_neg = 1e30
+  let b_core_res = 1e30
+  let r_feed = 1e30
   meas ac g_net find g_tank at=f_small
+  meas ac g_neg find g_pair at=f_small
   meas ac b_core_res find b_core at=f_small
-  let gm_ratio = $negative_g/(g_net + $negative_g)
+  meas ac r_feed find r_copy at=f_small
+  if g_net > 1e29 | g_neg > 1e29 | b_core_res > 1e29 | r_feed > 1e29
+    echo "error: code $code, a reading at the small-signal resonance failed"
+  end
+
+  let g_loss = g_net + g_neg
+  let gm_ratio = g_neg/g_loss
   let core_cap_pf = b_core_res/(2*pi*f_small)*1e12
   let f_small_mhz = f_small/1e6
-  print gm_ratio core_cap_pf f_small_mhz
+  print g_loss gm_ratio core_cap_pf f_small_mhz
   destroy all
 end
 
 * varactor Q at three tune voltages, with vref as the core sets it
 alterparam code = 8
 reset
+save v(xdut.vref) v(var_p) v(var_n)
 op
 let vref_value = v(xdut.vref)
 alterparam vref_probe = $&vref_value
 foreach tune_value 0.3 0.8 1.3
   alterparam tune_probe = $tune_value
   reset
+  save v(var_p) v(var_n)
   ac lin 1 2.44e9 2.44e9
   let y_var = 1/(v(var_p) - v(var_n))
   let varactor_q = imag(y_var)/real(y_var)
@@ -77,13 +106,23 @@ foreach tune_value 0.3 0.8 1.3
   destroy all
 end
 
-* tail current against supply, at the balanced point
+* Tail current against supply, at the balanced point, as the drop across the
+* tail wire. Only its ratio to the drop at 1.8 V is used, so the wire
+* resistance drops out.
 alterparam code = 8
 reset
-save @m.xdut.xpair.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xpair.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(xdut.tail_pair) v(xdut.tail)
 dc vdd 2.0 0.9 -0.005
-let tail_current = @m.xdut.xpair.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpair.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
-meas dc tail_at_nominal find tail_current at=1.8
-let tail_ratio = tail_current/tail_at_nominal
+let tail_drop = v(xdut.tail_pair) - v(xdut.tail)
+let tail_drop_nominal = -1
+meas dc tail_drop_nominal find tail_drop at=1.8
+if tail_drop_nominal <= 0
+  echo "error: no positive tail wire drop at 1.8 V"
+end
+let tail_ratio = tail_drop/tail_drop_nominal
+let vdd_min_v = -1
 meas dc vdd_min_v when tail_ratio=0.95 fall=1
+if vdd_min_v < 0
+  echo "error: the tail current stays within 5% down to 0.9 V, so the sweep found no headroom limit"
+end
 .endc
