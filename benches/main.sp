@@ -7,6 +7,13 @@ xline tank_p tank_n ilirez_line
 .param t_enable=10n kick_sigma=0 en_idle=0
 ven en_drive 0 pwl(0 {en_idle*vdd} {t_enable} {en_idle*vdd} {t_enable+0.2n} {vdd})
 
+* Length of the enable run and of the window read at its end. The post
+* script reads the window from main_timing.txt.
+.param t_stop=310n t_window=20n
+.csparam t_stop={t_stop}
+.csparam t_window={t_window}
+.csparam t_from={t_stop-t_window}
+
 * Seeded white current across the tank. Its value is set below from the
 * tank's equivalent noise current, so start-up grows from a realistic level.
 ikick tank_p tank_n dc 0 ac 1 trrandom(2 10p 0 {kick_sigma} 0)
@@ -26,26 +33,49 @@ let kick_density = inoise_spectrum
 let sigma = kick_density/sqrt(2*10e-12)
 echo kick noise density $&kick_density A/rtHz, step sigma $&sigma A
 alterparam kick_sigma = $&sigma
+echo "window $&t_window" > main_timing.txt
+echo "stop $&t_stop" >> main_timing.txt
+
+* run from enable
 alterparam en_idle = 0
 reset
-
-* run 300 ns from enable
 save v(tank_p) v(tank_n) v(out_p) v(out_n) v(en) i(vdd) v(vdd)
-tran 5p 310n 0 10p
+tran 5p $&t_stop 0 10p
 
-* power over the last 20 ns
+* power over the reading window
 let supply_power = -v(vdd)*i(vdd)
-meas tran power_w avg supply_power from=290n to=310n
+let power_w = -1
+meas tran power_w avg supply_power from=$&t_from to=$&t_stop
+if power_w <= 0
+  echo "error: no supply power over the reading window"
+end
 let power_mw = power_w*1e3
 print power_mw
 
 * buffer swing at the divider input
 let vout = v(out_p) - v(out_n)
-meas tran buffer_vpp pp vout from=290n to=310n
+let buffer_vpp = -1
+meas tran buffer_vpp pp vout from=$&t_from to=$&t_stop
+if buffer_vpp <= 0
+  echo "error: no buffer swing over the reading window"
+end
 
-* write the record for the settling and frequency measurement
+* write the record of the enable run
 let vtank = v(tank_p) - v(tank_n)
 let en = v(en)
 linearize vtank vout en
 wrdata main.dat vtank vout en
+destroy all
+
+* Run again from the enabled balanced point, with the same kick, for a reading
+* that has had no enable edge to recover from. The post script compares the
+* two frequencies and takes this amplitude as the final one.
+alterparam en_idle = 1
+reset
+save v(tank_p) v(tank_n) v(out_p) v(out_n)
+tran 5p 80n 0 10p
+let vtank = v(tank_p) - v(tank_n)
+let vout = v(out_p) - v(out_n)
+linearize vtank vout
+wrdata main_settled.dat vtank vout
 .endc

@@ -4,30 +4,58 @@ source [file join [file dirname [info script]] meas.tcl]
 
 proc main_post {arguments} {
     set folder [meas::run_folder $arguments]
+
+    # Read the window length of the enable run
+    set timing_path [file join $folder main_timing.txt]
+    set timing [meas::read_values $timing_path]
+    set span [meas::require $timing window $timing_path]
+    if {$span <= 0} {
+        error "$timing_path: window must be positive, got $span"
+    }
+    set span_ns [format %.3g [expr {$span * 1e9}]]
+
+    # Measure the end of the enable run
     set path [file join $folder main.dat]
     puts "reading $path"
     set wave [meas::read_wave $path]
     set time [meas::column $wave time]
     set vtank [meas::column $wave vtank]
-
-    # Measure the last 20 ns
-    lassign [meas::last_window $time $vtank 20e-9] times values
     if {[catch {
+        lassign [meas::last_window $time $vtank $span] times values
         set freq [meas::frequency $times $values]
         set amp [meas::amplitude $times $values]
     } message]} {
-        error "vtank over the last 20 ns of $path: $message"
+        error "vtank over the last $span_ns ns of $path: $message"
+    }
+    puts [format "enable run, last %s ns: %.3f MHz, %.4f V peak" $span_ns [expr {$freq / 1e6}] $amp]
+
+    # Measure the run from the enabled balanced point
+    set settled_path [file join $folder main_settled.dat]
+    puts "reading $settled_path"
+    set settled_wave [meas::read_wave $settled_path]
+    if {[catch {meas::settled_reading [meas::last_part $settled_wave 20e-9]} reading]} {
+        error "settled run, last 20 ns of $settled_path: $reading"
+    }
+    set freq_settled [dict get $reading freq]
+    set amp_settled [dict get $reading amp]
+    puts [format "settled run, last 20 ns: %.3f MHz, %.4f V peak" [expr {$freq_settled / 1e6}] $amp_settled]
+
+    # Compare the two frequencies
+    if {[catch {meas::frequency_agreement $freq $freq_settled 1e6} difference]} {
+        error "enable run against settled run: $difference"
     }
 
-    # Measure the start-up
+    # Measure the start-up against the settled amplitude
     set t_enable [meas::enable_time $wave]
-    set settle [meas::settle_error $wave $t_enable]
-
-    puts [format "enable at %.3f ns, settled within %.3f%% of the final amplitude 100 ns later" \
+    set settle [meas::settle_error $wave $t_enable $amp_settled]
+    puts [format "enable at %.3f ns, within %.3f%% of the settled amplitude 100 ns later" \
         [expr {$t_enable * 1e9}] $settle]
-    puts [format "last 20 ns: %.3f MHz, %.4f V peak" [expr {$freq / 1e6}] $amp]
+
     meas::figure freq_mhz [expr {$freq / 1e6}]
     meas::figure amp_v $amp
+    meas::figure freq_settled_mhz [expr {$freq_settled / 1e6}]
+    meas::figure amp_settled_v $amp_settled
+    meas::figure freq_difference_mhz [expr {$difference / 1e6}]
     meas::figure settle_error_pct $settle
 }
 

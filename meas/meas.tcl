@@ -188,6 +188,20 @@ proc meas::last_window {time values span} {
     return [window $time $values [expr {$stop - $span}] $stop]
 }
 
+# Return the wave with every column cut to its last span seconds
+proc meas::last_part {wave span} {
+    set span [number span $span]
+    set time [column $wave time]
+    lassign [last_window $time $time $span] times
+    set first [expr {[llength $time] - [llength $times]}]
+    set part [dict create]
+    dict for {name values} $wave {
+        check_pair $time $values
+        dict set part $name [lrange $values $first end]
+    }
+    return $part
+}
+
 # Crossings and cycles
 
 # Return the index of the sample that starts each rising crossing. A sample
@@ -342,12 +356,17 @@ proc meas::enable_time {wave} {
     return [lindex $crossings 0]
 }
 
-proc meas::settle_error {wave t_enable {after 100e-9} {final 20e-9}} {
+# Amplitude error at a point after enable, in per cent of a final amplitude
+# that the caller reads elsewhere
+proc meas::settle_error {wave t_enable final_amp {after 100e-9}} {
     set time [column $wave time]
     set vtank [column $wave vtank]
     set t_enable [number t_enable $t_enable]
+    set final_amp [number final_amp $final_amp]
     set after [number after $after]
-    set final [number final $final]
+    if {$final_amp <= 0} {
+        error "final amplitude must be positive, got $final_amp"
+    }
     set moment [expr {$t_enable + $after}]
     if {$moment < [lindex $time 0] || $moment > [lindex $time end]} {
         error [format "settling point at %.3f ns is outside the record (%.3f to %.3f ns)" \
@@ -361,13 +380,24 @@ proc meas::settle_error {wave t_enable {after 100e-9} {final 20e-9}} {
         error [format "no complete vtank cycle within 2 ns of %.3f ns" [expr {$moment * 1e9}]]
     }
     set early [expr {[mean $spans] / 2.0}]
+    return [expr {abs($early - $final_amp) / $final_amp * 100.0}]
+}
 
-    # Final amplitude
-    lassign [last_window $time $vtank $final] times values
-    if {[catch {amplitude $times $values} late]} {
-        error "vtank over the last [format %.3g [expr {$final * 1e9}]] ns: $late"
+# Return f_first - f_second, or fail when they differ by more than tolerance
+proc meas::frequency_agreement {f_first f_second {tolerance 1e6}} {
+    set f_first [number f_first $f_first]
+    set f_second [number f_second $f_second]
+    set tolerance [number tolerance $tolerance]
+    if {$tolerance <= 0} {
+        error "frequency tolerance must be positive, got $tolerance"
     }
-    return [expr {abs($early - $late) / $late * 100.0}]
+    set difference [expr {$f_first - $f_second}]
+    if {abs($difference) > $tolerance} {
+        error [format "frequencies %.3f MHz and %.3f MHz differ by %.3f MHz, more than %.3f MHz" \
+            [expr {$f_first / 1e6}] [expr {$f_second / 1e6}] [expr {$difference / 1e6}] \
+            [expr {$tolerance / 1e6}]]
+    }
+    return $difference
 }
 
 # Tuning figures

@@ -412,18 +412,41 @@ test startup-1.1 {settle error of an exponential envelope} -body {
     set envelope "(\$t < 10e-9 ? 3.0 : 1.0 + 2.0 * exp(-(\$t - 10e-9) / 25e-9))"
     set wave [make_wave 400e-9 10e-12 [list \
         vtank "$envelope * sin($two_pi * 1e9 * (\$t - 0.5e-9))"]]
-    meas::settle_error $wave 10e-9
+    meas::settle_error $wave 10e-9 1.0
 } -match within -result {2e-3 3.6631}
 
 test startup-1.2 {settling point outside the record fails} -body {
     set wave [make_wave 200e-9 10e-12 [list vtank [sine 1.0 1e9]]]
-    meas::settle_error $wave 150e-9
+    meas::settle_error $wave 150e-9 1.0
 } -returnCodes error -match glob -result {settling point at 250.000 ns is outside the record*}
 
 test startup-1.3 {no cycles at the settling point fails} -body {
     set wave [make_wave 200e-9 10e-12 [list vtank "(\$t < 150e-9 ? 0.0 : 1.0) * sin($two_pi * 1e9 * \$t)"]]
-    meas::settle_error $wave 10e-9
+    meas::settle_error $wave 10e-9 1.0
 } -returnCodes error -match glob -result {no complete vtank cycle within 2 ns of 110.000 ns}
+
+# A flat 0.5 V sine read against a final amplitude of 0.4 V is 25% high, and
+# against 0.625 V it is 20% low. An error taken against the early amplitude
+# would give 20% and 25%.
+test startup-1.6 {settle error is taken against the given final amplitude, both ways} -body {
+    set wave [make_wave 200e-9 10e-12 [list vtank [sine 0.5 1e9]]]
+    list [meas::settle_error $wave 10e-9 0.4] [meas::settle_error $wave 10e-9 0.625]
+} -match within -result {1e-6 25.0 20.0}
+
+test startup-1.7 {settle error reads the amplitude at its own point} -body {
+    set wave [make_wave 200e-9 10e-12 [list vtank "(\$t < 110e-9 ? 0.5 : 0.2) * sin($two_pi * 1e9 * \$t)"]]
+    list [meas::settle_error $wave 0.0 0.4] [meas::settle_error $wave 40e-9 0.4]
+} -match within -result {1e-6 25.0 50.0}
+
+test startup-1.8 {missing or garbled final amplitude fails} -body {
+    set wave [make_wave 200e-9 10e-12 [list vtank [sine 0.5 1e9]]]
+    set messages {}
+    foreach final {0.4x 0 -0.4 {}} {
+        catch {meas::settle_error $wave 10e-9 $final} message
+        lappend messages $message
+    }
+    set messages
+} -result {{final_amp is not a number: '0.4x'} {final amplitude must be positive, got 0.0} {final amplitude must be positive, got -0.4} {final_amp is not a number: ''}}
 
 test startup-1.4 {enable time at half the final level} -body {
     set wave [make_wave 20e-9 10e-12 [list en "min(1.8, max(0.0, (\$t - 9.9e-9) * 1.8 / 0.2e-9))"]]
@@ -434,6 +457,64 @@ test startup-1.5 {enable that never rises fails} -body {
     set wave [make_wave 20e-9 10e-12 [list en 1.8]]
     meas::enable_time $wave
 } -returnCodes error -match glob -result {en never rises*}
+
+# Frequency agreement
+
+test agree-1.1 {difference keeps its sign in both orders} -body {
+    list [meas::frequency_agreement 2500.4e6 2500.0e6] [meas::frequency_agreement 2500.0e6 2500.4e6]
+} -match within -result {1e-6 0.4e6 -0.4e6}
+
+test agree-1.2 {difference of exactly the tolerance passes} -body {
+    meas::frequency_agreement 2402.0e6 2401.0e6 1e6
+} -match within -result {1e-6 1e6}
+
+test agree-1.3 {first frequency too high fails and names both} -body {
+    meas::frequency_agreement 2502.5e6 2500.0e6
+} -returnCodes error -result {frequencies 2502.500 MHz and 2500.000 MHz differ by 2.500 MHz, more than 1.000 MHz}
+
+test agree-1.4 {first frequency too low fails and names both} -body {
+    meas::frequency_agreement 2500.0e6 2502.5e6
+} -returnCodes error -result {frequencies 2500.000 MHz and 2502.500 MHz differ by -2.500 MHz, more than 1.000 MHz}
+
+test agree-1.5 {a tighter tolerance rejects what the default accepts} -body {
+    list [catch {meas::frequency_agreement 2500.4e6 2500.0e6}] \
+        [catch {meas::frequency_agreement 2500.4e6 2500.0e6 0.2e6}]
+} -result {0 1}
+
+test agree-1.6 {garbled input or a bad tolerance fails} -body {
+    set messages {}
+    foreach arguments {{2500e6x 2500e6} {2500e6 {}} {2500e6 2500e6 0} {2500e6 2500e6 -1e6}} {
+        catch {meas::frequency_agreement {*}$arguments} message
+        lappend messages $message
+    }
+    set messages
+} -result {{f_first is not a number: '2500e6x'} {f_second is not a number: ''} {frequency tolerance must be positive, got 0.0} {frequency tolerance must be positive, got -1000000.0}}
+
+# Record tails
+
+test last_part-1.1 {every column is cut to the last span} -body {
+    set wave [dict create time {0 1 2 3 4 5 6 7 8 9 10} vtank {0 10 20 30 40 50 60 70 80 90 100} vout {5 4 3 2 1 0 -1 -2 -3 -4 -5}]
+    set part [meas::last_part $wave 3]
+    list [dict keys $part] [dict get $part time] [dict get $part vtank] [dict get $part vout]
+} -result {{time vtank vout} {7 8 9 10} {70 80 90 100} {-2 -3 -4 -5}}
+
+test last_part-1.2 {settled reading of the cut wave ignores the start-up} -body {
+    set wave [make_wave 80e-9 5e-12 [list \
+        vtank "0.5 * min(1.0, \$t / 50e-9) * sin($two_pi * 2.4e9 * \$t)" vout [sine 0.8 2.4e9]]]
+    set reading [meas::settled_reading [meas::last_part $wave 20e-9]]
+    set whole [meas::settled_reading $wave]
+    list [dict get $reading freq] [dict get $reading amp] [expr {[dict get $whole amp] < 0.4}]
+} -match within -result {1e-3 2.4e9 0.5 1}
+
+test last_part-1.3 {record shorter than the span fails} -body {
+    meas::last_part [dict create time {0 1e-9 2e-9 3e-9} vtank {0 1 2 3}] 5e-9
+} -returnCodes error -result {record of 3.000 ns is shorter than the 5.000 ns needed}
+
+test last_part-1.4 {column of another length or a garbled span fails} -body {
+    set wave [dict create time {0 1 2 3 4 5} vtank {0 1 2 3 4}]
+    list [catch {meas::last_part $wave 2} message] $message \
+        [catch {meas::last_part [dict create time {0 1 2}] 1ns} message] $message
+} -result {1 {time has 6 samples, values have 5} 1 {span is not a number: '1ns'}}
 
 # Value files
 
@@ -456,23 +537,42 @@ test values-1.4 {non-numeric value fails} -body {
 
 # Main post script
 
-set main_folder [fresh_folder main]
-write_wave [file join $main_folder main.dat] [make_wave 300e-9 10e-12 [list \
+# The enable run reaches 0.45 V at 2500 MHz. The settled run holds 0.46 V at
+# 2500.4 MHz over its last 20 ns, so the two records can be told apart. Its
+# 2 ps step keeps the sampled peaks and crossings within 1e-4 of the sine.
+set main_record [file join $scratch main_enable.dat]
+write_wave $main_record [make_wave 300e-9 10e-12 [list \
     vtank "(\$t < 10e-9 ? 0.0 : 0.45 * (1.0 - exp(-(\$t - 10e-9) / 20e-9))) * sin($two_pi * 2.5e9 * (\$t - 0.2e-9))" \
+    vout [sine 0.8 2.5e9] \
     en "min(1.8, max(0.0, (\$t - 9.9e-9) * 1.8 / 0.2e-9))"]]
+
+proc write_main {folder {settled_freq 2500.4e6} {growth 0.0} {window 2e-08}} {
+    file copy -force $::main_record [file join $folder main.dat]
+    write_text [file join $folder main_timing.txt] "window $window\n"
+    set envelope "0.46 * min(1.0, \$t / 10e-9) * (1.0 + $growth * max(0.0, \$t - 10e-9) / 20e-9)"
+    write_wave [file join $folder main_settled.dat] [make_wave 30e-9 2e-12 [list \
+        vtank "$envelope * sin($::two_pi * $settled_freq * \$t)" vout [sine 0.8 $settled_freq]]]
+}
+
+set main_folder [fresh_folder main]
+write_main $main_folder
 
 test main_post-1.1 {figures in order} -body {
     lassign [run_post main_post.tcl $main_folder] code output
     list $code [figure_names $output] [stray_lines $output]
-} -result {0 {freq_mhz amp_v settle_error_pct} {}}
+} -result {0 {freq_mhz amp_v freq_settled_mhz amp_settled_v freq_difference_mhz settle_error_pct} {}}
 
-# The envelope is exp(-100/20) below final at 100 ns, 0.674%, raised about
-# 0.1% by averaging over the cycles around the settling point.
+# At 100 ns the enable envelope is 0.45 (1 - exp(-100/20)), raised about 0.1%
+# of that shortfall by averaging over the cycles around the settling point,
+# 0.446965 V. Against the settled 0.46 V that is about 2.83% low. Against the
+# enable run's own end it would be 0.674%.
 test main_post-1.2 {figure values} -body {
     lassign [run_post main_post.tcl $main_folder] code output
     set figures [figures $output]
-    list [dict get $figures freq_mhz] [dict get $figures amp_v] [dict get $figures settle_error_pct]
-} -match within -result {2e-3 2500.0 0.45 0.6745}
+    lmap name {freq_mhz amp_v freq_settled_mhz amp_settled_v freq_difference_mhz settle_error_pct} {
+        dict get $figures $name
+    }
+} -match within -result {2e-3 2500.0 0.45 2500.4 0.46 -0.4 2.831}
 
 test main_post-1.3 {run folder from SIGNOFF_DIR} -setup {
     set ::env(SIGNOFF_DIR) $main_folder
@@ -483,7 +583,7 @@ test main_post-1.3 {run folder from SIGNOFF_DIR} -setup {
     unset ::env(SIGNOFF_DIR)
 } -match within -result {1e-4 2500.0}
 
-test main_post-1.4 {missing data file fails} -body {
+test main_post-1.4 {missing data files fail} -body {
     lassign [run_post main_post.tcl [fresh_folder main_empty]] code output
     list $code [llength [error_lines $output]] [figures $output]
 } -result {1 1 {}}
@@ -497,6 +597,51 @@ test main_post-1.5 {no run folder fails} -setup {
 } -cleanup {
     array set ::env $saved
 } -result {1 {{error: no run folder, set SIGNOFF_DIR or give the folder as argument}}}
+
+test main_post-1.6 {settled frequency more than 1 MHz away fails, both ways} -body {
+    set results {}
+    foreach settled {2501.5e6 2498.5e6} {
+        set folder [fresh_folder main_apart]
+        write_main $folder $settled
+        lassign [run_post main_post.tcl $folder] code output
+        lappend results $code [error_lines $output] [figures $output]
+    }
+    set results
+} -result {1 {{error: enable run against settled run: frequencies 2500.000 MHz and 2501.500 MHz differ by -1.500 MHz, more than 1.000 MHz}} {} 1 {{error: enable run against settled run: frequencies 2500.000 MHz and 2498.500 MHz differ by 1.500 MHz, more than 1.000 MHz}} {}}
+
+test main_post-1.7 {unsettled settled run fails} -body {
+    set folder [fresh_folder main_growing]
+    write_main $folder 2500.4e6 0.03
+    lassign [run_post main_post.tcl $folder] code output
+    list $code [error_lines $output] [figures $output]
+} -match glob -result {1 {{error: settled run, last 20 ns of *main_settled.dat: unsettled: vtank amplitude moved by*}} {}}
+
+test main_post-1.8 {missing settled record fails} -body {
+    set folder [fresh_folder main_no_settled]
+    write_main $folder
+    file delete [file join $folder main_settled.dat]
+    lassign [run_post main_post.tcl $folder] code output
+    list $code [error_lines $output] [figures $output]
+} -match glob -result {1 {{error: *main_settled.dat: no such file}} {}}
+
+test main_post-1.9 {window comes from main_timing.txt} -body {
+    set folder [fresh_folder main_window]
+    write_main $folder 2500.4e6 0.0 400e-9
+    lassign [run_post main_post.tcl $folder] code output
+    list $code [error_lines $output]
+} -match glob -result {1 {{error: vtank over the last 400 ns of *main.dat: record of 300.000 ns is shorter than the 400.000 ns needed}}}
+
+test main_post-1.10 {garbled or missing window fails} -body {
+    set folder [fresh_folder main_timing]
+    write_main $folder
+    set results {}
+    foreach text {"window 20ns\n" "stop 3.1e-07\n" "window -2e-08\n"} {
+        write_text [file join $folder main_timing.txt] $text
+        lassign [run_post main_post.tcl $folder] code output
+        lappend results $code [error_lines $output]
+    }
+    set results
+} -match glob -result {1 {{error: *main_timing.txt line 1: value of window is not a number: '20ns'}} 1 {{error: *main_timing.txt has no window}} 1 {{error: *main_timing.txt: window must be positive, got -2e-8}}}
 
 # Tuning post script
 
