@@ -35,9 +35,12 @@ inductor and electric energy in it works against its Q.
 The line is a bench model written by ``line/taper.tcl``: a 16-section RLGC
 ladder whose loss is scaled to give Q = 15.0 at 2.44 GHz and whose impedance
 is scaled to 1.6 nH there. Its values are the same at every corner. A uniform
-line of the same length, inductance and loss model reaches Q = 14.3. Against
-a lumped inductor the line scales all tuning by
-2/(1 + 2 theta / sin 2 theta) = 0.935.
+line of the same length, inductance and loss model reaches Q = 14.3. The
+line's reactance-slope factor (w/X) dX/dw is 1.069 at 2.44 GHz, against 1 for
+a lumped inductor and 2 theta / sin 2 theta = 1.139 for a uniform line. Against
+a lumped inductor of the same inductance the line therefore scales the
+fine-tuning range by 2/(1 + 1.069) = 0.967, where a uniform line would give
+0.935.
 
 Ports
 -----

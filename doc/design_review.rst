@@ -76,10 +76,13 @@ plan's fix, the fix column says so.
    * - R7
      - A long shorted line lowers the tuning sensitivity.
      - moderate
-     - Line kept at 25 degrees. Note that the factor against a lumped
-       inductor is 2/(1 + 2 theta / sin 2 theta), 0.935 at 25 degrees; the
-       plan's expression lacks the 2.
-     - tcltest of the generator against the closed form of a uniform line.
+     - Line kept at 25 degrees. Note that the tuning factor against a
+       lumped inductor is 2/(1 + s), where s is the reactance-slope factor
+       (w/X) dX/dw. A uniform line has s = 2 theta / sin 2 theta, which
+       gives 0.935 at 25 degrees. The taper has s = 1.069, which gives
+       0.967. The plan's expression lacks the 2.
+     - tcltest of the generator against the closed form of a uniform line
+       and against the tuning step of the written ladder.
    * - R8
      - The MIM edge term widens the spread of a bank unit to +14.7% and
        -13.5%.
@@ -118,7 +121,8 @@ plan's fix, the fix column says so.
        varactor's lossy bias state, which inflates the start-up ratio.
      - moderate
      - The loss is the net conductance at the small-signal resonance plus
-       (gm_n + gm_p)/2 from the same enabled operating point.
+       the pair's negative conductance, read from the AC current through
+       its feed resistors in the same enabled operating point and AC run.
      - startup_gm and startup_gm_mismatch.
    * - S5
      - One fine-tune figure for 16 codes leaves one side of a two-sided

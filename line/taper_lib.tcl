@@ -230,12 +230,27 @@ proc taper::solve_loss {z0_list theta freq rho target} {
     return [expr {exp(0.5 * ($a + $b))}]
 }
 
-# Q of a uniform shorted line, series loss only, relative to the conductor
-# Q: 2/(1 + 2*theta/sin(2*theta)), the ratio (Wm - We)/Wm of the stored
+# Q of a uniform shorted line, series loss only, over the conductor Q 1/k:
+# 2/(1 + 2*theta/sin(2*theta)), the ratio (Wm - We)/Wm of the stored
 # magnetic and electric energies (Q from stored and dissipated energy,
 # section 2.2 of the report).
-proc taper::dispersion_factor {theta} {
+proc taper::uniform_q_ratio {theta} {
     return [expr {2.0 / (1.0 + 2.0 * $theta / sin(2.0 * $theta))}]
+}
+
+# Reactance-slope factor (w/X) dX/dw of a uniform shorted lossless line,
+# 2*theta/sin(2*theta). A lumped inductor gives 1.
+proc taper::uniform_slope_factor {theta} {
+    return [expr {2.0 * $theta / sin(2.0 * $theta)}]
+}
+
+# Reactance-slope factor (w/X) dX/dw of a ladder at freq, by a central
+# difference of its exact input impedance over freq*(1 -+ step).
+proc taper::slope_factor {ladder freq {step 1e-4}} {
+    set x [lindex [zin $ladder $freq] 1]
+    set x_low [lindex [zin $ladder [expr {$freq * (1.0 - $step)}]] 1]
+    set x_high [lindex [zin $ladder [expr {$freq * (1.0 + $step)}]] 1]
+    return [expr {($x_high - $x_low) / (2.0 * $step * $x)}]
 }
 
 # Fit the line. Returns a dict with the options, the fitted Z0 list, the
@@ -268,7 +283,9 @@ proc taper::design {opts} {
         line_inductance_nh [expr {[lindex $z 1] / $w * 1e9}] \
         line_q [q_of $z] \
         uniform_q [q_of $zu] \
-        dispersion_factor [dispersion_factor $theta] \
+        uniform_q_ratio [uniform_q_ratio $theta] \
+        slope_factor [slope_factor $ladder $freq] \
+        uniform_slope_factor [uniform_slope_factor $theta] \
         theta_deg $theta_deg \
         z0_short_ohm [expr {$z0_short * $scale}] \
         z0_open_ohm [expr {$z0_open * $scale}] \
@@ -279,8 +296,9 @@ proc taper::design {opts} {
 
 # Figures printed by the front end, in order.
 proc taper::figure_names {} {
-    return {line_inductance_nh line_q uniform_q dispersion_factor theta_deg
-        z0_short_ohm z0_open_ohm z0_uniform_ohm loss_scale sections}
+    return {line_inductance_nh line_q uniform_q uniform_q_ratio slope_factor
+        uniform_slope_factor theta_deg z0_short_ohm z0_open_ohm z0_uniform_ohm
+        loss_scale sections}
 }
 
 # SPICE text of the subcircuit. Node j of conductor p is p$j (tank_p for

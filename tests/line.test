@@ -176,14 +176,52 @@ test line-ladder-1.5 {loss model of taper::sections matches its closed form} -bo
     expr {[z_err $got $want] < 0.005}
 } -result 1
 
-test line-ladder-1.6 {dispersion factor is the Q of a uniform line over its conductor Q} -body {
+test line-ladder-1.6 {uniform Q ratio is the Q of a uniform line over its conductor Q} -body {
     # Series loss only and little of it: Q * k tends to the closed form.
     set k 1e-4
     set z [taper::line_zin [lrepeat 200 50.0] $th25 $f0 $k 0.0]
     set got [expr {[taper::q_of $z] * $k}]
-    list [expr {abs($got - [taper::dispersion_factor $th25]) < 1e-3}] \
-        [expr {abs([taper::dispersion_factor $th25] - 0.93494) < 1e-4}]
+    list [expr {abs($got - [taper::uniform_q_ratio $th25]) < 1e-3}] \
+        [expr {abs([taper::uniform_q_ratio $th25] - 0.93494) < 1e-4}]
 } -result {1 1}
+
+test line-ladder-1.7 {slope factor of one L and C node, known answer} -body {
+    # Z = jwL/(1 - w^2 LC), so (w/X) dX/dw = (1 + w^2 LC)/(1 - w^2 LC): 1.5 at
+    # w^2 LC = 0.2, and 1 for the inductor alone.
+    set w [expr {2.0 * $pi * $f0}]
+    set l 1.6e-9
+    set c [expr {0.2 / ($w * $w * $l)}]
+    list [expr {abs([taper::slope_factor [list [list 0.0 $c 0.0 $l]] $f0] - 1.5) < 1e-6}] \
+        [expr {abs([taper::slope_factor [list [list 0.0 0.0 0.0 $l]] $f0] - 1.0) < 1e-9}]
+} -result {1 1}
+
+test line-ladder-1.8 {slope factor of a uniform ladder against its closed form} -body {
+    # Lossless, 50 ohm, 25 degrees: 2 theta/sin(2 theta) is 1.13918.
+    set w [expr {2.0 * $pi * $f0}]
+    set ladder [uniform_ladder 0 [expr {50.0 / $w}] 0 [expr {1.0 / ($w * 50.0)}] $th25 16]
+    set got [taper::slope_factor $ladder $f0]
+    list [expr {abs($got - [taper::uniform_slope_factor $th25]) < 1e-3}] \
+        [expr {abs([taper::uniform_slope_factor $th25] - 1.13918) < 1e-4}]
+} -result {1 1}
+
+test line-ladder-1.9 {wrong slope formulas miss the uniform ladder} -body {
+    # The Q ratio, the apparent over static inductance tan(theta)/theta and a
+    # lumped inductor are each more than 1e-2 away from the ladder's slope.
+    set w [expr {2.0 * $pi * $f0}]
+    set ladder [uniform_ladder 0 [expr {50.0 / $w}] 0 [expr {1.0 / ($w * 50.0)}] $th25 16]
+    set got [taper::slope_factor $ladder $f0]
+    lmap wrong [list [taper::uniform_q_ratio $th25] [expr {tan($th25) / $th25}] 1.0] {
+        expr {abs($got - $wrong) > 1e-2}
+    }
+} -result {1 1 1}
+
+test line-ladder-1.10 {uniform Q ratio is 2/(1 + slope factor) for series loss} -body {
+    # Both come from (Wm - We)/Wm and (Wm + We)/(Wm - We) of the same line.
+    set k 1e-4
+    set ladder [taper::ladder [taper::sections [lrepeat 200 50.0] [expr {$th25 / 200}] $f0 $k 0.0]]
+    set q_ratio [expr {[taper::q_of [taper::zin $ladder $f0]] * $k}]
+    expr {abs($q_ratio - 2.0 / (1.0 + [taper::slope_factor $ladder $f0])) < 1e-3}
+} -result 1
 
 # ------------------------------------------------- the generated default line
 
@@ -193,8 +231,8 @@ set fig [dict get $default_run figures]
 
 test line-default-2.1 {default run exits 0 and prints every figure} -body {
     set missing {}
-    foreach name {line_inductance_nh line_q uniform_q dispersion_factor
-            theta_deg z0_short_ohm z0_open_ohm sections} {
+    foreach name {line_inductance_nh line_q uniform_q uniform_q_ratio slope_factor
+            uniform_slope_factor theta_deg z0_short_ohm z0_open_ohm sections} {
         if {![dict exists $fig $name] || ![string is double -strict [dict get $fig $name]]} {
             lappend missing $name
         }
@@ -225,11 +263,22 @@ test line-default-2.5 {length 25 degrees or less, 12 to 20 sections} -body {
     list [expr {[dict get $fig theta_deg] <= 25.0}] [expr {$n >= 12 && $n <= 20}]
 } -result {1 1}
 
-test line-default-2.6 {dispersion factor of 25 degrees, closed form} -body {
+test line-default-2.6 {uniform Q ratio and slope factor of 25 degrees, closed form} -body {
     set th [expr {[dict get $fig theta_deg] * $pi / 180.0}]
-    set want [expr {2.0 / (1.0 + 2.0 * $th / sin(2.0 * $th))}]
-    expr {abs([dict get $fig dispersion_factor] - $want) < 1e-3}
-} -result 1
+    list [expr {abs([dict get $fig uniform_q_ratio] - 2.0 / (1.0 + 2.0 * $th / sin(2.0 * $th))) < 1e-3}] \
+        [expr {abs([dict get $fig uniform_slope_factor] - 2.0 * $th / sin(2.0 * $th)) < 1e-3}] \
+        [dict exists $fig dispersion_factor]
+} -result {1 1 0}
+
+test line-default-2.14 {slope factor of the taper from the ladder it writes} -body {
+    # The taper keeps its electric energy low, so it sits between a lumped
+    # inductor and the uniform line.
+    set from_file [taper::slope_factor [read_ladder $default_out] $f0]
+    list [expr {abs([dict get $fig slope_factor] - 1.0688) < 1e-3}] \
+        [expr {[rel_err $from_file [dict get $fig slope_factor]] < 1e-6}] \
+        [expr {[dict get $fig slope_factor] > 1.0}] \
+        [expr {[dict get $fig slope_factor] < [dict get $fig uniform_slope_factor]}]
+} -result {1 1 1 1}
 
 test line-default-2.7 {the taper beats a uniform line of the same length, L and loss} -body {
     expr {[dict get $fig line_q] > [dict get $fig uniform_q]}
@@ -275,6 +324,47 @@ test line-default-2.12 {the reverse taper, Z0 falling toward the tank, loses Q} 
 test line-default-2.13 {no profile beats the conductor Q 1/k} -body {
     expr {[dict get $fig line_q] < 1.0 / [dict get $fig loss_scale]}
 } -result 1
+
+# Resonance of a ladder with a capacitor across its input, by bisection on
+# the total susceptance between 1 and 6 GHz.
+proc resonance {ladder cap} {
+    set low 1e9
+    set high 6e9
+    for {set i 0} {$i < 100} {incr i} {
+        set f [expr {0.5 * ($low + $high)}]
+        lassign [taper::zin $ladder $f] zr zi
+        set b [expr {-$zi / ($zr * $zr + $zi * $zi) + 2.0 * acos(-1.0) * $f * $cap}]
+        if {$b < 0} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    return $low
+}
+
+# Fractional frequency step of a ladder tuned by a capacitor across its
+# input, over that of a lumped LC, for a capacitance step of 1e-4
+proc tuning_scale {ladder freq} {
+    lassign [taper::zin $ladder $freq] zr zi
+    set cap [expr {$zi / ($zr * $zr + $zi * $zi) / (2.0 * acos(-1.0) * $freq)}]
+    set f1 [resonance $ladder $cap]
+    set f2 [resonance $ladder [expr {$cap * 1.0001}]]
+    return [expr {-2.0 * ($f2 - $f1) / $f1 / 1e-4}]
+}
+
+test line-default-2.15 {tuning against a lumped inductor scales by 2/(1 + slope factor)} -body {
+    # Exact for the lossless taper. The written line's loss moves it by about
+    # 1/Q^2, and a uniform line's factor is well away.
+    set design [taper::design $taper::defaults]
+    set lossless [taper::ladder [taper::sections [dict get $design z0_list] \
+        [expr {$th25 / [llength [dict get $design z0_list]]}] $f0 0.0 0.0]]
+    set exact [expr {2.0 / (1.0 + [taper::slope_factor $lossless $f0])}]
+    set written [tuning_scale [read_ladder $default_out] $f0]
+    list [expr {abs([tuning_scale $lossless $f0] - $exact) < 1e-4}] \
+        [expr {abs($written - 2.0 / (1.0 + [dict get $fig slope_factor])) < 5e-3}] \
+        [expr {abs($written - [dict get $fig uniform_q_ratio]) > 1e-2}]
+} -result {1 1 1}
 
 # ------------------------------------------------------------------ refusals
 

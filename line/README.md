@@ -58,12 +58,24 @@ Printed as `name = value`, SI units except the inductance in nH:
 | line_inductance_nh | Im(Zin)/w at the fit frequency |
 | line_q | Im(Zin)/Re(Zin) at the fit frequency |
 | uniform_q | Q of a uniform line of the same length, inductance, loss model and loss scale |
-| dispersion_factor | 2/(1 + 2 theta/sin(2 theta)): Q of a uniform shorted line over its conductor Q, series loss only |
+| uniform_q_ratio | 2/(1 + 2 theta/sin(2 theta)), the Q of a uniform shorted line over its conductor Q 1/k, series loss only |
+| slope_factor | reactance-slope factor (w/X) dX/dw of the written ladder at the fit frequency |
+| uniform_slope_factor | 2 theta/sin(2 theta), the same factor for a uniform lossless shorted line |
 | theta_deg | total electrical length |
 | z0_short_ohm, z0_open_ohm | fitted Z0 at the short and at the tank end |
 | z0_uniform_ohm | Z0 of the uniform line |
 | loss_scale | k |
 | sections | ladder sections |
+
+A lumped inductor has a slope factor of exactly 1. The line's is higher
+because it stores electric energy as well, and against a lumped inductor of
+the same inductance it scales the fine-tuning range by 2/(1 + slope_factor),
+exactly for a lossless line and to about 1/Q^2 for a lossy one.
+slope_factor is taken from the exact input impedance of the ladder by a
+central difference over 1e-4 of the fit frequency either side. At 25
+degrees a uniform line gives 1.139 and the default taper 1.069. For a uniform
+line with series loss only, 2/(1 + slope factor) equals uniform_q_ratio,
+because both reduce to (Wm - We)/Wm.
 
 ## Ladder
 
