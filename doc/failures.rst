@@ -86,3 +86,17 @@ the stretch figure of -115 dBc/Hz, and its frequency-noise term, from the
 varactor gate bias, was 9 dB above the tank term. The filter resistor was
 doubled to 100 kohm, so the corner is 160 kHz. The cost is a slower frequency
 settling after enable, which the synthesizer's loop tracks.
+
+Enable reading far from the settled frequency
+---------------------------------------------
+
+The main bench compares the frequency at the end of its enable run with a
+second run started from the enabled balanced point. At tt the enable run
+read 2409.5 MHz over 290 to 310 ns and the settled run 2393.8 MHz, so the
+post script fails the run. When en rises, the tank common mode falls from
+1.80 V to about 1.26 V. The step reaches the varactor gates through their
+coupling MIMs and pulls vref from 1.127 V to 0.958 V by 100 ns. vref then
+recovers through its filter with a time constant near 1.7 us (0.974 V at
+300 ns, 1.072 V at 2 us). Started from the balanced point, vref stays within
+7 mV of 1.127 V over 1.5 us. The fix belongs to the circuit, because an
+enable run would have to last about 5 us to come within 1 MHz.
