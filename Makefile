@@ -77,3 +77,4 @@ build/once/fixture_sense.spice: benches/fixture.spice
 
 once: all $(SENSE)
 	signoff sim benches/once.toml tail_sense pushing_fm --corner tt --samples 0
+	signoff sim benches/once.toml negres_probe --corner tt --samples 0 --schematic
