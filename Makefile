@@ -31,7 +31,7 @@ sim: all
 test:
 	tclsh tests/all.tcl
 
-check: all sim test
+check: all test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

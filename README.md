@@ -65,7 +65,7 @@ ngspice, xschem, tclsh 8.6 and `signoff`, the project's sign-off tool, which
 must be on `PATH`. With those in place:
 
     make            # netlists the leaf schematics and writes the tapered line
-    make check      # builds, runs make sim and the tcltest suite, then signoff run
+    make check      # builds, runs the tcltest suite, then signoff run
 
 `make sim` runs the whole VCO at the typical corner and prints its frequency,
 amplitude, buffer swing and power. `make test` runs the tcltest files under
