@@ -131,3 +131,49 @@ plan's fix, the fix column says so.
      - The bench prints the gain of every code; each is held to both
        limits.
      - fine_tune and fine_tune_mismatch.
+   * - F1
+     - The estimate left out the tail and bias low-frequency noise. Counted
+       as the tail net's ``.noise`` at 1 MHz times the static pushing against
+       that net, with the vref path taken out, it gives -98.2 dBc/Hz at
+       code 8 and -95.3 dBc/Hz at code 0 at tt.
+     - serious
+     - The noise bench prints the tank, varactor-bias and tail terms for
+       every code. The circuit fix (long mirror units, a filtered gate line
+       and a start-up bypass) is described in doc/failures.rst and is not
+       drawn yet.
+     - phase_noise, listed in signoff/pending; ``make once`` compares the
+       term with a direct tail-current sense and a 1 MHz modulation run.
+   * - F2
+     - Gate resistance of the pair fingers is in neither the model nor the
+       extraction.
+     - serious
+     - Not built yet. It belongs to the drawn core.
+     - Listed in signoff/pending with the core layout.
+   * - F3
+     - The frequency drifts after enable with a time constant near 2 us.
+     - moderate
+     - main now compares its enable reading with a run from the enabled
+       operating point and fails beyond 1 MHz. It fails on the present
+       circuit (15.8 MHz).
+     - function_typical, function, startup_settle and power, listed in
+       signoff/pending.
+   * - F4
+     - Bias and vref draw 0.4 mA and the tail 2.4 mA against 0.1 mA and
+       about 2 mA.
+     - moderate
+     - Not changed yet. The redesigned tail of doc/failures.rst draws about
+       0.23 mA of bias.
+     - power
+   * - F5
+     - negres and noise read gm and id by device name.
+     - moderate
+     - Both benches read the pair's current across rwire_pp and rwire_pn,
+       with the feed resistance from a bench copy of the same kit resistor,
+       and the tail current across rwire_tail.
+     - ``make once`` prints the device-probe and port ratios side by side.
+   * - F6
+     - The line's 0.935 was named a dispersion factor.
+     - minor
+     - The generator prints uniform_q_ratio, slope_factor and
+       uniform_slope_factor, each defined in line/README.md.
+     - tests/line.test

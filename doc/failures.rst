@@ -115,3 +115,31 @@ recovers through its filter with a time constant near 1.7 us (0.974 V at
 300 ns, 1.072 V at 2 us). Started from the balanced point, vref stays within
 7 mV of 1.127 V over 1.5 us. The fix belongs to the circuit, because an
 enable run would have to last about 5 us to come within 1 MHz.
+
+A filtered tail gate line is pumped by the tail node
+----------------------------------------------------
+
+The fix for the tail flicker was tried on a netlist of the tail outside the
+sign-off flow, at tt, ss_cold and ff_hot, code 8 and tune 0.8 V. Mirror units
+of 80/2 um in place of 30/0.5 um, a 2 Mohm poly resistor into the gate line
+and a separate small mirror for the buffer bring the tail current noise at
+1 MHz from 323 pA/rtHz to 44.6 pA/rtHz in ``.noise`` at tt. Two effects of the
+slow gate line then appear. At enable the drain step of the mirror lifts the
+gate line by about 35 mV, so the tail current overshoots. When the
+oscillation starts, the mean of the tail node rises by about 0.18 V and its
+overlap capacitance pumps the floating gate line by 4.3 mV at tt and 8 mV at
+ss_cold, which the 70 us filter keeps for tens of microseconds. A run started
+from the balanced point then reads another tail current than a run from
+enable, by about 4%.
+
+A start-up bypass removes both. A small detector on the tank ports drives a
+pulse of about 160 ns that connects the gate line to the reference diode and
+the vref filter to its follower, from the oscillation's onset, and en holds
+it on for about 170 ns after it rises. With it, the two runs agree within
+0.15 MHz at tt and ff_hot. At ss_cold they still differ by 0.9 MHz after the
+pulse, because the pump is larger there and the diode restores the gate line
+with a time constant near 40 ns. A reading from the balanced point also needs
+about 200 ns before it is settled, three times the present tuning readings.
+This tail is not yet drawn as a leaf schematic, so the sign-off runs still use
+the first tail, and the phase-noise and main rows are listed in
+signoff/pending.

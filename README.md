@@ -76,8 +76,11 @@ corner, in about 9 minutes.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list. This version
-ends with SIGNOFF OPEN, because the Verilog-A model and the core layout are
-not built yet.
+ends with SIGNOFF OPEN. The Verilog-A model and the core layout are not built
+yet. The phase-noise estimate now counts the tail's low-frequency noise and
+misses the specification on the present tail, and the main bench fails its
+comparison with a settled reading, so the phase-noise and main rows are open
+(see signoff/pending and doc/failures.rst).
 
 ## Bench run times
 
