@@ -27,7 +27,8 @@ a divide-by-2.
 ## Results
 
 Every figure below is from spec/table.md of the full sign-off run `signoff
-run signoff/ilirez.toml` that `.ci/run` made on a clean clone on 2026-12-23.
+run signoff/ilirez.toml` that `.ci/run` made on a clean clone on 2026-12-23
+(second run of that day, with the tail term in the phase-noise estimate).
 The figures are on the schematic (leaf netlists from xschem with junction areas and estimated
 wire loads; no layout is drawn yet). Worst over the corners tt, ss_cold
 (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives
@@ -35,20 +36,20 @@ low), and over the mismatch samples where a row has them.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | 2409.6 | MHz | tt | met, schematic |
-| Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | 2361.8 | MHz | ss_cold | met, schematic |
-| Coverage margin of 2380 to 2500 MHz | at least 0 | 9.81 | MHz | ss_cold | met, schematic |
-| Coverage margin, 5 mismatch samples | at least 0 | 13.76 | MHz | tt sample 1 | met, schematic |
+| Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | | MHz | | not measured: main fails its settled-reading check, pending |
+| Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | | MHz | | not measured, pending |
+| Coverage margin of 2380 to 2500 MHz | at least 0 | 9.78 | MHz | ss_cold | met, schematic |
+| Coverage margin, 5 mismatch samples | at least 0 | 14.08 | MHz | tt sample 3 | met, schematic |
 | Fine-tune gain, every code | 30 to 90 | 43.6 (low), 72.8 (high) | MHz/V | ss_cold, ff_hot | met, schematic |
-| Fine-tune gain, 5 mismatch samples | 30 to 90 | 51.1 (low), 65.1 (high) | MHz/V | tt samples | met, schematic |
+| Fine-tune gain, 5 mismatch samples | 30 to 90 | 51.6 (low), 65.4 (high) | MHz/V | tt samples | met, schematic |
 | Buffer swing into the divider input | at least 400 | 1246 | mVpp | ff_hot | met, schematic |
-| Negative conductance over tank loss | at least 2 | 2.22 | | ss_cold, 85 C, 1.62 V | met, schematic |
-| Same, 20 mismatch samples | at least 2 | 2.72 | | tt sample 11 | met, schematic |
-| Amplitude error 100 ns after enable | at most 10 | 0.22 | % | ff_hot | met, schematic |
-| Lowest supply keeping the tail within 5% | at most 1.62 | 1.542 | V | ss_cold | met, schematic |
-| Supply power of core, buffer and bias | at most 12 | 7.12 | mW | tt | met, schematic |
-| Phase noise at 1 MHz, estimate | at most -108 | -115.3 | dBc/Hz | ff_hot | met, schematic |
-| Phase noise at 1 MHz, estimate, stretch | at most -115 | -117.2 | dBc/Hz | tt | met, schematic (stretch) |
+| Pair conductance over the rest of the tank loss | at least 2 | 2.38 | | ss_cold, 85 C, 1.62 V | met, schematic |
+| Same, 20 mismatch samples | at least 2 | 3.02 | | tt sample 18 | met, schematic |
+| Amplitude error 100 ns after enable | at most 10 | | % | | not measured, pending |
+| Lowest supply keeping the tail within 5% | at most 1.62 | 1.546 | V | ss_cold | met, schematic |
+| Supply power of core, buffer and bias | at most 12 | | mW | | not measured, pending |
+| Phase noise at 1 MHz, estimate with the tail term | at most -108 | -94.7 | dBc/Hz | ss_cold | missed, pending |
+| Phase noise at 1 MHz, estimate, stretch | at most -115 | -95.3 | dBc/Hz | tt | missed (stretch) |
 | Model frequency against the extracted circuit | at most 1 | | % | | not built, pending |
 
 The phase-noise figure is an estimate from `.noise`, the tank's AC impedance
@@ -86,15 +87,15 @@ comparison with a settled reading, so the phase-noise and main rows are open
 
 Time of each ngspice run, with its measurement script, in the same clean-clone
 run of `.ci/run`, one thread a run, on this machine (8 cores). The spec check
-of `signoff run` took 11.6 minutes of wall time. `make check` prints these
+of `signoff run` took 10.3 minutes of wall time. `make check` prints these
 times after each run.
 
 | Bench | Runs | Each run | Contents |
 |---|---|---|---|
-| main | 3 | 122 s (longest 126 s) | .noise for the kick, 310 ns transient from enable |
-| tuning | 8 | 475 s (longest 494 s) | .noise, then 32 transients of 70 ns, every code at both tune ends |
-| negres | 35 | 11 s (longest 19 s) | operating point and AC for every code, varactor Q, supply sweep |
-| noise | 3 | 147 s (longest 151 s) | codes 0, 8, 15: .noise, AC and three transients each |
+| main | 3 | 120 s (longest 121 s) | .noise for the kick, 310 ns transient from enable, 80 ns from the enabled operating point |
+| tuning | 8 | 366 s (longest 371 s) | .noise, then 32 transients of 70 ns, every code at both tune ends |
+| negres | 35 | 8 s (longest 15 s) | operating point and AC for every code, varactor Q, supply sweep |
+| noise | 3 | 198 s (longest 201 s) | codes 0, 8, 15: .noise, AC and five transients each |
 
 ## Layout of the repository
 
