@@ -9,8 +9,9 @@ from a 100 uA reference, a MIM-coupled MOS varactor tunes finely and a 4-bit
 binary MIM bank selects the band. A CML buffer drives the clock input of the
 synthesizer's divide-by-2.
 
-Every figure in this datasheet comes from the sign-off run ``signoff run
-signoff/ilirez.toml`` of 2026-12-23, simulated on the schematic: leaf
+Every figure in this datasheet comes from a sign-off run ``signoff run
+signoff/ilirez.toml`` of 2026-12-23 or from a run named beside it, simulated
+on the schematic: leaf
 netlists from xschem with junction areas on every MOS and estimated wire
 loads in ``spice/ilirez_core.spice``. No layout is drawn yet, so no figure is
 from an extracted circuit, and the specification holds most rows on
@@ -211,17 +212,21 @@ Start-up and power
 
 The main bench enables the VCO at 10 ns, at code 8 and 0.8 V, with a seeded
 white current across the tank sized from its equivalent noise current in
-``.noise``. At tt the oscillation is full about 20 ns after enable (plot), and at every corner
-its amplitude 100 ns after enable is within 0.3% of the final value. The
-supply power of core, buffer and bias is 7.1 mW at tt (6.1 mW at ss_cold,
-8.2 mW at ff_hot).
+``.noise``. At tt the oscillation is full about 20 ns after enable (plot).
+The supply power of core, buffer and bias was 7.1 mW at tt in the first
+sign-off run (6.1 mW at ss_cold, 8.2 mW at ff_hot).
 
 The frequency takes longer. At enable the tank common mode falls from vdd to
 its running value, and the step reaches the varactor gates through their
 coupling MIMs and the vref filter. That charge settles with a time constant
-near 2 us, so 300 ns after enable the frequency still lies some MHz from its
-final value. A synthesizer's loop tracks this, and the tuning figures above
-are taken from the enabled balanced point, so they do not include it.
+near 2 us. The main bench now compares its reading 300 ns after enable with a
+run of the same code and tune started from the enabled operating point, and
+fails when they differ by more than 1 MHz. At tt they read 2409.5 MHz and
+2393.8 MHz, so the present circuit fails the check, main prints no figure,
+and its four rows are listed in signoff/pending. Against the settled
+amplitude, the amplitude 100 ns after enable was 1.65% off at tt in a run of
+the main deck outside the sign-off flow. The tuning figures above are taken
+from the enabled balanced point, so they do not include the drift.
 
 Phase noise estimate
 --------------------
