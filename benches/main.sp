@@ -48,6 +48,7 @@ let power_w = -1
 meas tran power_w avg supply_power from=$&t_from to=$&t_stop
 if power_w <= 0
   echo "error: no supply power over the reading window"
+  quit 1
 end
 let power_mw = power_w*1e3
 print power_mw
@@ -58,6 +59,7 @@ let buffer_vpp = -1
 meas tran buffer_vpp pp vout from=$&t_from to=$&t_stop
 if buffer_vpp <= 0
   echo "error: no buffer swing over the reading window"
+  quit 1
 end
 
 * write the record of the enable run

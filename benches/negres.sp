@@ -67,6 +67,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas ac f_small when b_tank=0 cross=1
   if f_small < 0
     echo "error: code $code has no small-signal resonance from 1.8 to 3.2 GHz"
+    quit 1
   end
   let g_net = 1e30
   let g_neg = 1e30
@@ -78,6 +79,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas ac r_feed find r_copy at=f_small
   if g_net > 1e29 | g_neg > 1e29 | b_core_res > 1e29 | r_feed > 1e29
     echo "error: code $code, a reading at the small-signal resonance failed"
+    quit 1
   end
 
   let g_loss = g_net + g_neg
@@ -118,11 +120,13 @@ let tail_drop_nominal = -1
 meas dc tail_drop_nominal find tail_drop at=1.8
 if tail_drop_nominal <= 0
   echo "error: no positive tail wire drop at 1.8 V"
+  quit 1
 end
 let tail_ratio = tail_drop/tail_drop_nominal
 let vdd_min_v = -1
 meas dc vdd_min_v when tail_ratio=0.95 fall=1
 if vdd_min_v < 0
   echo "error: the tail current stays within 5% down to 0.9 V, so the sweep found no headroom limit"
+  quit 1
 end
 .endc

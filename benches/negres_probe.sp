@@ -41,6 +41,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas ac f_small when b_tank=0 cross=1
   if f_small < 0
     echo "error: code $code has no small-signal resonance from 1.8 to 3.2 GHz"
+    quit 1
   end
   let g_net = 1e30
   let port_g = 1e30
@@ -48,6 +49,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas ac port_g find g_pair at=f_small
   if g_net > 1e29 | port_g > 1e29
     echo "error: code $code, a reading at the small-signal resonance failed"
+    quit 1
   end
 
   let gm_ratio_probe = $probe_g/(g_net + $probe_g)
@@ -72,6 +74,7 @@ meas dc current_nominal find tail_current at=1.8
 meas dc drop_nominal find tail_drop at=1.8
 if current_nominal <= 0 | drop_nominal <= 0
   echo "error: no positive tail current or drop at 1.8 V"
+  quit 1
 end
 let current_ratio = tail_current/current_nominal
 let drop_ratio = tail_drop/drop_nominal
@@ -81,5 +84,6 @@ meas dc vdd_min_probe_v when current_ratio=0.95 fall=1
 meas dc vdd_min_port_v when drop_ratio=0.95 fall=1
 if vdd_min_probe_v < 0 | vdd_min_port_v < 0
   echo "error: the tail stays within 5% down to 0.9 V"
+  quit 1
 end
 .endc
