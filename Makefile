@@ -1,7 +1,7 @@
 # Ilirez build, simulation and sign-off
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := ilirez_pair ilirez_tail ilirez_varactor ilirez_bank ilirez_mimload ilirez_buffer
+CELLS := ilirez_pair ilirez_tail ilirez_settle ilirez_varactor ilirez_bank ilirez_mimload ilirez_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LINE := build/line/ilirez_line.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -9,7 +9,7 @@ ven en_drive 0 pwl(0 {en_idle*vdd} {t_enable} {en_idle*vdd} {t_enable+0.2n} {vdd
 
 * Length of the enable run and of the window read at its end. The post
 * script reads the window from main_timing.txt.
-.param t_stop=310n t_window=20n
+.param t_stop=510n t_window=20n
 .csparam t_stop={t_stop}
 .csparam t_window={t_window}
 .csparam t_from={t_stop-t_window}
@@ -75,7 +75,7 @@ destroy all
 alterparam en_idle = 1
 reset
 save v(tank_p) v(tank_n) v(out_p) v(out_n)
-tran 5p 80n 0 10p
+tran 5p 250n 0 10p
 let vtank = v(tank_p) - v(tank_n)
 let vout = v(out_p) - v(out_n)
 linearize vtank vout

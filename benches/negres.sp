@@ -31,7 +31,9 @@ rvar_n var_n var_cm 1meg
 ivar var_n var_p dc 0 ac 1
 .nodeset v(xvaractor.gp)=1.1 v(xvaractor.gn)=1.1 v(xvaractor.w3)={vdd}
 
-.options sparse
+* KLU, since this deck runs no .noise; the sparse solver found the AC matrix
+* of one mismatch sample singular
+.options klu
 
 .control
 set num_threads=1

@@ -64,27 +64,27 @@ foreach point tune_low tune_high bias_low bias_high
   set it_$point = $&it_op
   destroy all
 
-  * measure 40 cycles after 60 ns, with sentinels for failed measures
+  * measure 40 cycles after 220 ns, with sentinels for failed measures
   reset
   save v(tank_p) v(tank_n)
-  tran 5p 80n 0 20p
+  tran 5p 240n 0 20p
   let vtank = v(tank_p) - v(tank_n)
   let first_edge = -1
   let last_edge = -1
   let swing = -1
-  meas tran first_edge when vtank=0 rise=1 from=60n
-  meas tran last_edge when vtank=0 rise=41 from=60n
-  meas tran swing pp vtank from=60n to=80n
+  meas tran first_edge when vtank=0 rise=1 from=220n
+  meas tran last_edge when vtank=0 rise=41 from=220n
+  meas tran swing pp vtank from=220n to=240n
   if first_edge < 0
-    echo "error: $point: no first rising crossing after 60 ns"
+    echo "error: $point: no first rising crossing after 220 ns"
     quit 1
   end
   if last_edge < 0
-    echo "error: $point: fewer than 41 rising crossings after 60 ns"
+    echo "error: $point: fewer than 41 rising crossings after 220 ns"
     quit 1
   end
   if swing < 0.2
-    echo "error: $point: swing of $&swing V after 60 ns, so the VCO is not oscillating"
+    echo "error: $point: swing of $&swing V after 220 ns, so the VCO is not oscillating"
     quit 1
   end
   let f_point = 40/(last_edge - first_edge)

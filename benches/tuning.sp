@@ -40,7 +40,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam code = $code
     reset
     save v(tank_p) v(tank_n) v(out_p) v(out_n) v(xdut.vref)
-    tran 5p 70n 0 20p
+    tran 5p 240n 0 20p
 
     * keep the last 20 ns at a 5 ps step
     let vtank = v(tank_p) - v(tank_n)
@@ -49,10 +49,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     linearize vtank vout vref
     set run = $curplot
     setplot new
-    let time = {$run}.time[10000,14000]
-    let vtank = {$run}.vtank[10000,14000]
-    let vout = {$run}.vout[10000,14000]
-    let vref = {$run}.vref[10000,14000]
+    let time = {$run}.time[44000,48000]
+    let vtank = {$run}.vtank[44000,48000]
+    let vout = {$run}.vout[44000,48000]
+    let vref = {$run}.vref[44000,48000]
     setscale time
     wrdata tuning_c{$code}_{$end}.dat vtank vout vref
     echo code $code tune end $end written

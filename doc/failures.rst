@@ -133,13 +133,37 @@ from the balanced point then reads another tail current than a run from
 enable, by about 4%.
 
 A start-up bypass removes both. A small detector on the tank ports drives a
-pulse of about 160 ns that connects the gate line to the reference diode and
-the vref filter to its follower, from the oscillation's onset, and en holds
-it on for about 170 ns after it rises. With it, the two runs agree within
-0.15 MHz at tt and ff_hot. At ss_cold they still differ by 0.9 MHz after the
-pulse, because the pump is larger there and the diode restores the gate line
-with a time constant near 40 ns. A reading from the balanced point also needs
-about 200 ns before it is settled, three times the present tuning readings.
-This tail is not yet drawn as a leaf schematic, so the sign-off runs still use
-the first tail, and the phase-noise and main rows are listed in
-signoff/pending.
+pulse of about 130 ns that connects the gate line to the reference diode and
+the vref filter to its source, from the oscillation's onset, and en holds it
+on for about 170 ns after it rises. The tail and the bypass are now the
+leaves ilirez_tail and ilirez_settle. A reading from the balanced point needs
+about 200 ns before it is settled, so the tuning and noise transients grew
+from 70 and 80 ns to 240 ns, and tuning takes about four times as long.
+
+Operating point lost in a loop through the settle block
+-------------------------------------------------------
+
+The first drawn settle block biased its detector from the tail's PMOS
+reference (pbias). In the negres bench, ngspice then needed gmin stepping for
+most operating points and for every point of the supply sweep, and printed
+"out of range for cosh" from the kit varactor during the search, so 19 of 25
+runs failed at tt. The reason is a loop that exists only while Newton
+iterates: byp drives the bypass of the gate resistor, the gate line sets
+pbias through the reference branch, and pbias sets the detector's pull-up,
+which drives byp again. Tying the bypass gate to ground removed every error.
+The detector is now biased from vdd through poly (1.2 Mohm into its replica,
+250 kohm pull-up), which opens the loop. All 25 runs of the negres bench
+then converge without gmin stepping or error.
+
+Onset disturbs vref through the bypassed reference
+--------------------------------------------------
+
+At onset the tail pump lifts the gate line by about 9 mV at ss_cold. While
+byp is high the diode carries that disturbance, and the reference branch
+copied it into vrr and, through the bypassed vref filter, into vref (+45 mV).
+vref then took over 200 ns to return, so a reading from the balanced point
+at ss_cold drifted by about 0.8 MHz after the pulse. The reference branch now
+takes its gate from the diode node ibias, which the filter never carried, and
+the vref bypass switch has a half-size dummy driven by bypb, as the gate line
+bypass has, because its charge injection at turn-off left the follower gate
+2 mV low with a 4 us time constant.

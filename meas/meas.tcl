@@ -383,6 +383,59 @@ proc meas::settle_error {wave t_enable final_amp {after 100e-9}} {
     return [expr {abs($early - $final_amp) / $final_amp * 100.0}]
 }
 
+# Frequency of each window of span seconds, stepped by half a span, from
+# start to the end of the record, as {times freqs} at the window centres
+proc meas::window_frequencies {time values start span} {
+    set start [number start $start]
+    set span [number span $span]
+    if {$span <= 0} {
+        error "window span must be positive, got $span"
+    }
+    set stop [lindex $time end]
+    set times {}
+    set freqs {}
+    for {set from $start} {$from + $span <= $stop * (1 + 1e-12)} {set from [expr {$from + $span / 2.0}]} {
+        lassign [window $time $values $from [expr {$from + $span}]] part_time part_values
+        if {[catch {frequency $part_time $part_values} freq]} {
+            error [format "window from %.3f ns: %s" [expr {$from * 1e9}] $freq]
+        }
+        lappend times [expr {$from + $span / 2.0}]
+        lappend freqs $freq
+    }
+    if {![llength $times]} {
+        error [format "no window of %.3f ns fits between %.3f ns and the record's end" \
+            [expr {$span * 1e9}] [expr {$start * 1e9}]]
+    }
+    return [list $times $freqs]
+}
+
+# Time after which every frequency stays within tolerance of final. It
+# fails when the last one is still outside, because the record then does
+# not show the settling.
+proc meas::settling_time {times freqs final tolerance} {
+    check_pair $times $freqs
+    set final [number final $final]
+    set tolerance [number tolerance $tolerance]
+    if {$tolerance <= 0} {
+        error "settling tolerance must be positive, got $tolerance"
+    }
+    if {![llength $times]} {
+        error "no frequencies to judge"
+    }
+    if {abs([lindex $freqs end] - $final) > $tolerance} {
+        error [format "the last frequency %.3f MHz is %.3f MHz from the final %.3f MHz, more than %.3f MHz" \
+            [expr {[lindex $freqs end] / 1e6}] [expr {([lindex $freqs end] - $final) / 1e6}] \
+            [expr {$final / 1e6}] [expr {$tolerance / 1e6}]]
+    }
+    set settled [lindex $times 0]
+    foreach t $times f $freqs {
+        if {abs($f - $final) > $tolerance} {
+            set settled $t
+        }
+    }
+    return $settled
+}
+
 # Return f_first - f_second, or fail when they differ by more than tolerance
 proc meas::frequency_agreement {f_first f_second {tolerance 1e6}} {
     set f_first [number f_first $f_first]

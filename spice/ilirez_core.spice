@@ -8,7 +8,8 @@ xpair tp_pair tn_pair tail_pair vdd vss ilirez_pair
 xvar tp_var tn_var vtune vref b3 vdd vss ilirez_varactor
 xbank tp_bank tn_bank b0 b1 b2 b3 vdd vss ilirez_bank
 xbuf tp_buf tn_buf out_p out_n btail vdd vss ilirez_buffer
-xtail ibias en tail btail vref vdd vss ilirez_tail
+xtail ibias en byp bypb tail btail vref vdd vss ilirez_tail
+xsettle tank_p tank_n en byp bypb vdd vss ilirez_settle
 
 * Estimated wiring until the core is drawn. Tank branches are met4 from the line
 * attach point, where the MIM load sits, to each leaf.

@@ -628,6 +628,58 @@ test agree-1.6 {garbled input or a bad tolerance fails} -body {
     set messages
 } -result {{f_first is not a number: '2500e6x'} {f_second is not a number: ''} {frequency tolerance must be positive, got 0.0} {frequency tolerance must be positive, got -1000000.0}}
 
+# Settling after enable
+
+test window_freq-1.1 {windows of a steady sine read its frequency} -body {
+    set wave [make_wave 40e-9 5e-12 [list vtank [sine 0.5 2.4e9]]]
+    lassign [meas::window_frequencies [dict get $wave time] [dict get $wave vtank] 0 10e-9] times freqs
+    list [llength $times] [lindex $times 0] [lindex $times end] [lindex $freqs 0] [lindex $freqs end]
+} -match within -result {1e-3 7 5e-9 35e-9 2.4e9 2.4e9}
+
+test window_freq-1.2 {a frequency step shows in the windows on either side} -body {
+    # phase-continuous step from 2.4 GHz to 2.5 GHz at 20 ns
+    set formula "sin($two_pi * (\$t < 20e-9 ? 2.4e9 * \$t : 2.4e9 * 20e-9 + 2.5e9 * (\$t - 20e-9)))"
+    set wave [make_wave 40e-9 5e-12 [list vtank $formula]]
+    lassign [meas::window_frequencies [dict get $wave time] [dict get $wave vtank] 0 10e-9] times freqs
+    list [lindex $freqs 0] [lindex $freqs 1] [lindex $freqs end-1] [lindex $freqs end]
+} -match within -result {2e-3 2.4e9 2.4e9 2.5e9 2.5e9}
+
+test window_freq-1.3 {a window too long for the record or a bad span fails} -body {
+    set wave [make_wave 8e-9 5e-12 [list vtank [sine 0.5 2.4e9]]]
+    set messages {}
+    foreach span {10e-9 0 abc} {
+        catch {meas::window_frequencies [dict get $wave time] [dict get $wave vtank] 0 $span} message
+        lappend messages $message
+    }
+    set messages
+} -result {{no window of 10.000 ns fits between 0.000 ns and the record's end} {window span must be positive, got 0.0} {span is not a number: 'abc'}}
+
+test settling-1.1 {known answer: the last window outside the tolerance} -body {
+    meas::settling_time {10e-9 20e-9 30e-9 40e-9 50e-9} {2405e6 2398.5e6 2400.9e6 2399.6e6 2400.2e6} 2400e6 1e6
+} -match within -result {1e-9 20e-9}
+
+test settling-1.2 {a miss above or below counts alike, in either order} -body {
+    list [meas::settling_time {10 20 30 40} {2402e6 2400e6 2398e6 2400.5e6} 2400e6 1e6] \
+        [meas::settling_time {10 20 30 40} {2398e6 2400e6 2402e6 2400.5e6} 2400e6 1e6]
+} -result {30 30}
+
+test settling-1.3 {a record already settled gives its first time} -body {
+    meas::settling_time {5 10 15} {2400.1e6 2399.9e6 2400.0e6} 2400e6 1e6
+} -result 5
+
+test settling-1.4 {a record that ends outside the tolerance fails} -body {
+    meas::settling_time {10 20 30} {2400e6 2400e6 2401.5e6} 2400e6 1e6
+} -returnCodes error -result {the last frequency 2401.500 MHz is 1.500 MHz from the final 2400.000 MHz, more than 1.000 MHz}
+
+test settling-1.5 {garbled, empty or unequal input fails} -body {
+    set messages {}
+    foreach arguments {{{10 20} {1 2} 2400e6x 1e6} {{} {} 2400e6 1e6} {{10 20} {1} 2400e6 1e6} {{10} {2400e6} 2400e6 0}} {
+        catch {meas::settling_time {*}$arguments} message
+        lappend messages $message
+    }
+    set messages
+} -result {{final is not a number: '2400e6x'} {no frequencies to judge} {time has 2 samples, values have 1} {settling tolerance must be positive, got 0.0}}
+
 # Record tails
 
 test last_part-1.1 {every column is cut to the last span} -body {
