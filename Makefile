@@ -76,5 +76,5 @@ build/once/fixture_sense.spice: benches/fixture.spice
 	    { echo "$< has no core include or xdut line to redirect"; rm -f $@; exit 1; }
 
 once: all $(SENSE)
-	signoff sim benches/once.toml tail_sense pushing_fm --corner tt --samples 0
+	signoff sim benches/once.toml tail_sense pushing_fm settling --corner tt --samples 0
 	signoff sim benches/once.toml negres_probe --corner tt --samples 0 --schematic

@@ -93,10 +93,18 @@ Blocks
    * - ilirez_pair
      - NMOS 320/0.35 um and PMOS 240/0.35 um lvt cross-coupled pairs
    * - ilirez_tail
-     - 30/0.5 um mirror units from ibias: 24 for the 2.4 mA core tail, 12 for
-       the 1.2 mA buffer tail, one for vref; enable switches under the tail
-       sources; vref from 100 uA into poly behind a PMOS follower and a
-       160 kHz RC filter
+     - 80/2 um mirror units from the 100 uA reference diode: 24 for the
+       2.4 mA core tail behind a 2 Mohm gate filter (about 3 kHz), with
+       drain enable switches; a 25 uA reference branch into a PMOS mirror
+       that feeds vref and a separate 1.2 mA buffer mirror of 30/0.5 um units;
+       vref from 100 uA into poly behind a 1 Mohm, 3.4 pF filter and a PMOS
+       follower at about 50 uA; bypass switches, with half-size dummies, across
+       the gate filter and the vref filter
+   * - ilirez_settle
+     - a detector on the tank ports (two 18 fF MIMs into minimum NMOS biased
+       from a replica), and an RC pulse that holds byp high while en is low,
+       for about 170 ns after en rises and for about 130 ns after the
+       oscillation starts
    * - ilirez_varactor
      - cap_var_lvt fingers of 2/0.18 um, 176 a side in the base and 55 in
        the b3 segment, coupled to the tank by 2.5 pF of MIM a side (about
@@ -107,7 +115,7 @@ Blocks
      - 15 units of two 7.85 um MIMs and a 22/0.15 um switch, grouped 1, 2, 4
        and 8, with 46 kohm bias resistors and a bit inverter per group
    * - ilirez_mimload
-     - two 16.6 um MIMs anti-parallel across the tank
+     - two 16.0 um MIMs anti-parallel across the tank
    * - ilirez_buffer
      - 24/0.15 um lvt NMOS pair with high-resistance poly loads
 
@@ -165,7 +173,7 @@ Tuning
 The plot gives, for each code, the frequencies at vtune 0.3 V and 1.3 V,
 from the tuning bench. Every code and tune end starts from its own enabled
 balanced point with a seeded noise kick, and is read over the last 20 ns of
-70 ns. A reading fails when its amplitude moves by more than 1% or its
+240 ns, after the settle pulse has ended. A reading fails when its amplitude moves by more than 1% or its
 frequency by more than 0.5 MHz between the last two 10 ns windows.
 
 .. list-table::
@@ -264,8 +272,8 @@ vtune, so that share is taken out with kv:
 
 K_tail = (f_105 - f_95 + kv (vref_105 - vref_95)) / (vt_105 - vt_95)
 
-Every transient is 80 ns from its own enabled balanced point with the same
-seeded kick, and is read over 40 cycles after 60 ns. A measure that finds no
+Every transient is 240 ns from its own enabled balanced point with the same
+seeded kick, and is read over 40 cycles after 220 ns. A measure that finds no
 crossing, or a swing under 0.2 V, fails the run. Taking the active noise at
 the balanced point, where every device conducts, and one gate's noise in
 place of the gates' common mode makes the estimate pessimistic. Below code 8

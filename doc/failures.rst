@@ -159,11 +159,17 @@ Onset disturbs vref through the bypassed reference
 --------------------------------------------------
 
 At onset the tail pump lifts the gate line by about 9 mV at ss_cold. While
-byp is high the diode carries that disturbance, and the reference branch
-copied it into vrr and, through the bypassed vref filter, into vref (+45 mV).
-vref then took over 200 ns to return, so a reading from the balanced point
-at ss_cold drifted by about 0.8 MHz after the pulse. The reference branch now
-takes its gate from the diode node ibias, which the filter never carried, and
-the vref bypass switch has a half-size dummy driven by bypb, as the gate line
-bypass has, because its charge injection at turn-off left the follower gate
-2 mV low with a 4 us time constant.
+byp is high the diode carries that disturbance, and the reference branch,
+whose gate sat on the filtered line, copied it into vrr and, through the
+bypassed vref filter, into vref (+45 mV). vref took over 200 ns to return,
+so a reading from the balanced point at ss_cold was still 0.9 MHz from the
+enable run. The reference branch now mirrors the diode node ibias, so the
+gate line feeds nothing but the tail units once the pulse ends, and the vref
+bypass switch has a half-size dummy driven by bypb, as the gate-line bypass
+has, because its charge injection at turn-off left the follower gate 2 mV
+low with a 4 us time constant. During the pulse ibias is still tied to the
+gate line, so vrr and vref still rise at onset (about +30 mV at ss_cold) and
+vref returns over about 200 ns at ss_cold. Runs outside the sign-off flow at
+ss_cold, code 8, tune 0.8 V put the remaining difference between the enable
+run and a run from the balanced point at about 0.3 MHz when both are read
+late (500 and 400 ns).

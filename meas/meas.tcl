@@ -409,7 +409,8 @@ proc meas::window_frequencies {time values start span} {
     return [list $times $freqs]
 }
 
-# Time after which every frequency stays within tolerance of final. It
+# Time of the first frequency from which on every one stays within tolerance
+# of final. It
 # fails when the last one is still outside, because the record then does
 # not show the settling.
 proc meas::settling_time {times freqs final tolerance} {
@@ -427,13 +428,13 @@ proc meas::settling_time {times freqs final tolerance} {
             [expr {[lindex $freqs end] / 1e6}] [expr {([lindex $freqs end] - $final) / 1e6}] \
             [expr {$final / 1e6}] [expr {$tolerance / 1e6}]]
     }
-    set settled [lindex $times 0]
-    foreach t $times f $freqs {
-        if {abs($f - $final) > $tolerance} {
-            set settled $t
+    set first 0
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        if {abs([lindex $freqs $index] - $final) > $tolerance} {
+            set first [expr {$index + 1}]
         }
     }
-    return $settled
+    return [lindex $times $first]
 }
 
 # Return f_first - f_second, or fail when they differ by more than tolerance

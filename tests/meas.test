@@ -654,14 +654,14 @@ test window_freq-1.3 {a window too long for the record or a bad span fails} -bod
     set messages
 } -result {{no window of 10.000 ns fits between 0.000 ns and the record's end} {window span must be positive, got 0.0} {span is not a number: 'abc'}}
 
-test settling-1.1 {known answer: the last window outside the tolerance} -body {
+test settling-1.1 {known answer: the window after the last one outside the tolerance} -body {
     meas::settling_time {10e-9 20e-9 30e-9 40e-9 50e-9} {2405e6 2398.5e6 2400.9e6 2399.6e6 2400.2e6} 2400e6 1e6
-} -match within -result {1e-9 20e-9}
+} -match within -result {1e-9 30e-9}
 
 test settling-1.2 {a miss above or below counts alike, in either order} -body {
     list [meas::settling_time {10 20 30 40} {2402e6 2400e6 2398e6 2400.5e6} 2400e6 1e6] \
         [meas::settling_time {10 20 30 40} {2398e6 2400e6 2402e6 2400.5e6} 2400e6 1e6]
-} -result {30 30}
+} -result {40 40}
 
 test settling-1.3 {a record already settled gives its first time} -body {
     meas::settling_time {5 10 15} {2400.1e6 2399.9e6 2400.0e6} 2400e6 1e6

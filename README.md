@@ -21,6 +21,7 @@ a divide-by-2.
                            | tail
                     ilirez_tail  <---- ibias 100 uA, en
                            |                 (also feeds the buffer tail and vref)
+                    ilirez_settle <--- tank_p, tank_n, en   (start-up bypass of the tail filters)
    tank_p, tank_n ---> ilirez_buffer (CML) ---> out_p, out_n ---> divider_load (bench)
 ```
 
@@ -101,7 +102,7 @@ times after each run.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the six leaf schematics |
+| xschem/ | the seven leaf schematics |
 | spice/ | ilirez_core.spice, the level above, and divider_load.spice, a bench cell |
 | line/ | the tapered-line generator |
 | benches/ | the ngspice decks and their shared fixture |
