@@ -119,6 +119,29 @@ Blocks
    * - ilirez_buffer
      - 24/0.15 um lvt NMOS pair with high-resistance poly loads
 
+Bias
+----
+
+The core tail runs at 2.4 mA and the buffer tail at 1.2 mA. The bias draws
+about 0.3 mA from the supply, including the 100 uA reference through the
+diode: the 25 uA reference branch, 100 uA into RREF, which sets the vref
+level, the vref follower at about 50 uA, 25 uA into the buffer mirror, and
+about 3 uA in ilirez_settle. This departs from the planned 0.1 mA of bias and
+about 2 mA of tail. The tail keeps 2.4 mA for start-up margin at ff, 85 C and
+1.62 V with the passives high (see Crossing corners). Most of the extra bias
+is the vref path, where the follower keeps vref stiff against the varactor
+gates' rectified current. Running the RREF branch at 25 uA into a four times
+larger RREF would save 75 uA; that has not been tried.
+
+The tail's gate line is filtered near 3 kHz by 2 Mohm of poly and the gate
+capacitance of the 24 mirror units of 80/2 um, so the tail carries the
+units' own noise and little of the reference diode's. In ``.noise`` at tt,
+code 8 and tune 0.8 V (a run of the noise deck's netlist outside the
+sign-off flow), the tail net carries 3.54 nV/rtHz at 1 MHz. Of its power, the
+24 tail units give 68% (44% thermal, 24% flicker), the 2 Mohm resistor 18%,
+the PMOS pair 10% and the NMOS pair 4%. The reference diode gives less than
+0.1%.
+
 Operating point
 ---------------
 
@@ -159,6 +182,17 @@ Figures at code 8 from the negres bench, at the enabled balanced point.
      - 1.314
      - 1.542
      - 1.091
+
+The start-up ratio of the negres bench is G_pair / (G_pair + g_net). G_pair
+is the pair's negative conductance, -Re(Y_pair), where Y_pair is the pair's
+differential AC current over the tank voltage and the current is the voltage
+across ``rwire_pp`` and ``rwire_pn`` over their resistance, read from a bench
+copy of the same kit resistor. g_net is the net conductance at the tank
+ports. Both are read at the small-signal resonance of the same enabled
+operating point, so the denominator is the tank's loss without the pair.
+The ``negres_probe`` run of ``make once`` of 2026-12-23 at tt read the ratio
+as 3.22 to 4.67 over the codes, and the earlier device-probe figure,
+(gm_n + gm_p)/2 over g_net plus that figure, as 2.88 to 3.87.
 
 vref follows the varactor's C-V step, which the kit moves by 0.11 V at the
 slow and fast corners, through the resistor corner and the follower's gate
@@ -221,20 +255,38 @@ Start-up and power
 The main bench enables the VCO at 10 ns, at code 8 and 0.8 V, with a seeded
 white current across the tank sized from its equivalent noise current in
 ``.noise``. At tt the oscillation is full about 20 ns after enable (plot).
-The supply power of core, buffer and bias was 7.1 mW at tt in the first
-sign-off run (6.1 mW at ss_cold, 8.2 mW at ff_hot).
+It reads the frequency over the last 20 ns of a 510 ns run, and compares it
+with a 250 ns run of the same code and tune started from the enabled
+operating point, with the same kick and the same 10 ps step. The bench
+fails when the two differ by more than 1 MHz. The amplitude of that second
+run is the final amplitude against which the amplitude 100 ns after enable
+is judged.
 
-The frequency takes longer. At enable the tank common mode falls from vdd to
-its running value, and the step reaches the varactor gates through their
-coupling MIMs and the vref filter. That charge settles with a time constant
-near 2 us. The main bench now compares its reading 300 ns after enable with a
-run of the same code and tune started from the enabled operating point, and
-fails when they differ by more than 1 MHz. At tt they read 2409.5 MHz and
-2393.8 MHz, so the present circuit fails the check, main prints no figure,
-and its four rows are listed in signoff/pending. Against the settled
-amplitude, the amplitude 100 ns after enable was 1.65% off at tt in a run of
-the main deck outside the sign-off flow. The tuning figures above are taken
-from the enabled balanced point, so they do not include the drift.
+Two slow filters sit in the bias (see Bias below): the 2 Mohm tail gate line
+and the 1 Mohm vref filter. When en is low, and for about 170 ns after it
+rises, ilirez_settle holds byp high, which ties each filter to its source,
+so the enable step moves no charge onto them. When the oscillation starts,
+the tail node rises by about 0.2 V and pumps the gate line through the
+mirror's overlap capacitance. The detector sees the swing within a few
+nanoseconds and holds byp high for about 130 ns more, in which the reference
+diode restores the gate line. The filters are then left at their running
+bias. vref is the source of a PMOS follower, so the enable step on the
+varactor coupling MIMs no longer reaches a high-impedance node.
+
+The ``settling`` bench of ``benches/once.toml`` (``make once``) runs 1.2 us
+from enable and reads the frequency in 10 ns windows stepped by 5 ns against
+a 250 ns run from the enabled operating point. In its run of 2026-12-23 at
+tt on the schematic, the frequency stays within 1 MHz of the final
+2413.10 MHz from 55 ns after enable on. It lies 0.77 MHz high at 85 ns,
+0.33 MHz high at 300 ns, and within 0.02 MHz from 600 ns on.
+At ss_cold the same bench puts the frequency within 1 MHz of its reference
+(2368.54 MHz) from 365 ns after enable on. The enable run overshoots by
+5.5 MHz at 100 ns, while the reference branch recovers from the onset with
+byp still high, and levels out at 2369.35 to 2369.40 MHz from 600 ns to
+1.2 us, 0.85 MHz above the reference. The two runs keep slightly different
+charges on the slow filters, and the main bench's 1 MHz rule holds them to
+that. The tuning readings, taken from the enabled operating point, carry the
+same offset at ss_cold.
 
 Phase noise estimate
 --------------------
@@ -342,7 +394,8 @@ Checks of the low-frequency term
 
 Two checks of the low-frequency term are kept outside CI, because one of
 them runs for minutes. ``make once`` runs both at tt, at code 8 and tune
-0.8 V, from ``benches/once.toml``.
+0.8 V, from ``benches/once.toml``, together with the settling bench (see
+Start-up and power) and the device-probe comparison of the start-up ratio.
 
 ``tail_sense`` runs a copy of the core in which a 0 V source takes the place
 of ``rwire_tail``. ``make once`` writes that copy, and a copy of the fixture
@@ -352,13 +405,15 @@ with the same vref correction, and computes the term both ways. The two
 agree if the noise at the tail net is a current, and the ratio of the two
 noises is then the impedance that the tail current sees at the net.
 
-``pushing_fm`` injects a 1 MHz current of 2% of the tail current (45.4 uA)
+``pushing_fm`` injects a 1 MHz current of 2% of the tail current (47.9 uA)
 into the tail net from the enabled balanced point. After 300 ns of settling,
 two modulation periods are read. The instantaneous frequency from the
 zero crossings and the tail net are fitted to a 1 MHz sine with an offset
 and a drift, and the dynamic pushing is the part of the frequency deviation
 in phase with the modulation. The tail current is read from the drop across
 ``rwire_tail`` and a bench copy of that resistor.
+
+The runs of ``make once`` of 2026-12-23 on the schematic gave:
 
 .. list-table::
    :header-rows: 1
@@ -367,32 +422,32 @@ in phase with the modulation. The tail current is read from the drop across
      - tail net
      - tail current
    * - tail_sense: low-frequency term (dBc/Hz)
-     - -98.31
-     - -98.31
+     - -115.04
+     - -115.71
    * - tail_sense: static pushing
-     - 717 MHz/V
-     - -53.2 MHz/mA
+     - 722 MHz/V
+     - -51.8 MHz/mA
    * - tail_sense: impedance at the tail net, static and from the noises (ohm)
-     - 74.2
-     - 74.3
+     - 71.7
+     - 77.4
    * - pushing_fm: static pushing
-     - 699 MHz/V
-     - -53.2 MHz/mA
+     - 703 MHz/V
+     - -51.7 MHz/mA
    * - pushing_fm: dynamic pushing at 1 MHz
-     - 479 MHz/V
-     - -48.6 MHz/mA
+     - 434 MHz/V
+     - -45.5 MHz/mA
 
-The terms agree to 0.01 dB, so the noise at the tail net is the tail
-current's. Against the tail current, the dynamic pushing is 0.91 of the
-static one, and the frequency lags the tail net by 1.0 degree, so the
-estimate's tail term is about 0.8 dB pessimistic. Against the tail net the
-ratio is only 0.69, because the running VCO's tail net answers the current
-with 101 ohm, not the 76 ohm of the balanced point. The estimate takes both
-the noise and the pushing at the balanced point, where that impedance
-cancels. The tail net in ``tail_sense`` is the pair's side of the 0 V
-source, so its pushing differs slightly from the noise bench's. The
-``pushing_fm`` transient takes about 8 minutes on one thread, and
-``tail_sense`` about 1 minute.
+The term read at the tail net is 0.67 dB above the one read from the tail
+current. The two impedances differ by 8%, because part of the noise at the
+net now comes from the pair's own devices rather than from the mirror, and
+the estimate at the net counts it as tail current. Against the tail current,
+the dynamic pushing is 0.88 of the static one, and the frequency lags the
+tail net by 2.7 degrees, so the estimate's tail term is about 1.1 dB
+pessimistic there. Against the tail net the ratio is 0.62, because the
+running VCO's tail net answers the current with 105 ohm, not the 74 ohm of
+the balanced point. The estimate takes both the noise and the pushing at the
+balanced point, where that impedance cancels. The ``pushing_fm`` transient
+took 929 s on one thread and ``tail_sense`` 291 s.
 
 Crossing corners
 ----------------

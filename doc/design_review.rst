@@ -138,11 +138,13 @@ plan's fix, the fix column says so.
        code 8 and -95.3 dBc/Hz at code 0 at tt.
      - serious
      - The noise bench prints the tank, varactor-bias and tail terms for
-       every code. The circuit fix (long mirror units, a filtered gate line
-       and a start-up bypass) is described in doc/failures.rst and is not
-       drawn yet.
-     - phase_noise, listed in signoff/pending; ``make once`` compares the
-       term with a direct tail-current sense and a 1 MHz modulation run.
+       every code. ilirez_tail now has 80/2 um mirror units behind a 2 Mohm
+       gate filter near 3 kHz, and ilirez_settle bypasses the filter at
+       start-up. The tail current noise at 1 MHz fell from 323 to about
+       45 pA/rtHz, and the estimate reads PN_WORST.
+     - phase_noise in every sign-off run; ``make once`` compares the term
+       with a direct tail-current sense (0.67 dB apart) and a 1 MHz
+       modulation run (dynamic over static pushing 0.88).
    * - F2
      - Gate resistance of the pair fingers is in neither the model nor the
        extraction.
@@ -152,17 +154,19 @@ plan's fix, the fix column says so.
    * - F3
      - The frequency drifts after enable with a time constant near 2 us.
      - moderate
-     - main now compares its enable reading with a run from the enabled
-       operating point and fails beyond 1 MHz. It fails on the present
-       circuit (15.8 MHz).
-     - function_typical, function, startup_settle and power, listed in
-       signoff/pending.
+     - vref is now the source of a follower, with its filter at the
+       follower's gate, and byp ties both slow filters to their sources while
+       en is low and at start-up. main compares its enable reading with a
+       run from the enabled operating point and fails beyond 1 MHz.
+     - function_typical, function, startup_settle and power in every
+       sign-off run (MAIN_DIFF); the settling bench of ``make once``.
    * - F4
      - Bias and vref draw 0.4 mA and the tail 2.4 mA against 0.1 mA and
        about 2 mA.
      - moderate
-     - Not changed yet. The redesigned tail of doc/failures.rst draws about
-       0.23 mA of bias.
+     - The bias draws about 0.3 mA and the tail stays at 2.4 mA for start-up
+       margin. The datasheet's Bias section gives the departure and its
+       reason.
      - power
    * - F5
      - negres and noise read gm and id by device name.
