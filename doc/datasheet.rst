@@ -466,23 +466,23 @@ run of 2026-12-23 on the schematic gave:
      - start-up ratio, worst
      - tail within 5% down to (V)
    * - ff, 85 C, 1.62 V, passives low
-     - 18.8
-     - 58.6 to 71.8
-     - 2.58
-     - 1.08
+     - 19.8
+     - 61.4 to 74.9
+     - 2.99
+     - 1.27
    * - ss, -40 C, 1.62 V, passives low
-     - 17.9
-     - 50.2 to 61.9
-     - 2.74
-     - 1.54
+     - 12.2
+     - 51.3 to 63.2
+     - 3.19
+     - 1.59
    * - ff, 85 C, 1.98 V, passives high
-     - 16.2
-     - 53.6 to 65.8
-     - 2.10
-     - 1.09
+     - 16.3
+     - 54.9 to 67.1
+     - 2.37
+     - 1.28
 
 The start-up ratio includes the bench's runs at -40 C and 85 C and at 1.62 V
-and 1.98 V for each corner. Its worst, 2.10 at ff with the passives high,
-85 C and 1.62 V, is the thinnest margin of the design. The first version of
-the circuit missed coverage and start-up at these corners (see
+and 1.98 V for each corner. Its worst, 2.37 at ff with the passives high,
+85 C and 1.62 V, is the thinnest start-up margin of the design. The first
+version of the circuit missed coverage and start-up at these corners (see
 doc/failures.rst).

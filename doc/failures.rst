@@ -173,3 +173,13 @@ vref returns over about 200 ns at ss_cold. Runs outside the sign-off flow at
 ss_cold, code 8, tune 0.8 V put the remaining difference between the enable
 run and a run from the balanced point at about 0.3 MHz when both are read
 late (500 and 400 ns).
+
+AC matrix found singular in one mismatch sample
+-----------------------------------------------
+
+With the new tail, the negres bench's AC run at code 6 of tt sample 16
+stopped with "matrix is singular" under the sparse solver, after an
+operating point that had converged, so startup_gm_mismatch had no value.
+The same deck ran through with KLU, and with the sparse solver at smaller
+pivot tolerances, giving the same ratios to the printed digits. negres runs
+no ``.noise``, so it now uses KLU.

@@ -66,6 +66,7 @@ puts $script "set output '[file join $out startup.png]'"
 puts $script "set xlabel 'time (ns)'"
 puts $script "set ylabel 'tank voltage, differential (V)'"
 puts $script "set title 'Ilirez start-up from enable, code 8, vtune 0.8 V, tt, schematic'"
+puts $script "set xrange \[0:120\]"
 puts $script "set grid"
 puts $script "plot '$record' every 2::1 using (\$1*1e9):2 with lines lw 0.5 notitle, '$record' every 2::1 using (\$1*1e9):(\$4) with lines lw 1.5 title 'en'"
 close $script

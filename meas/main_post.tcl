@@ -30,12 +30,7 @@ proc main_post {arguments} {
     puts [format "enable run, last %s ns: %.3f MHz, %.4f V peak" $span_ns [expr {$freq / 1e6}] $amp]
 
     # Measure the run from the enabled balanced point
-    set settled_path [file join $folder main_settled.dat]
-    puts "reading $settled_path"
-    set settled_wave [meas::read_wave $settled_path]
-    if {[catch {meas::settled_reading [meas::last_part $settled_wave 20e-9]} reading]} {
-        error "settled run, last 20 ns of $settled_path: $reading"
-    }
+    set reading [meas::reference_reading [file join $folder main_settled.dat] "settled run"]
     set freq_settled [dict get $reading freq]
     set amp_settled [dict get $reading amp]
     puts [format "settled run, last 20 ns: %.3f MHz, %.4f V peak" [expr {$freq_settled / 1e6}] $amp_settled]

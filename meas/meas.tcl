@@ -383,6 +383,17 @@ proc meas::settle_error {wave t_enable final_amp {after 100e-9}} {
     return [expr {abs($early - $final_amp) / $final_amp * 100.0}]
 }
 
+# Settled reading over the last 20 ns of the record at path, for the run
+# named what
+proc meas::reference_reading {path what} {
+    puts "reading $path"
+    set wave [read_wave $path]
+    if {[catch {settled_reading [last_part $wave 20e-9]} reading]} {
+        error "$what, last 20 ns of $path: $reading"
+    }
+    return $reading
+}
+
 # Frequency of each window of span seconds, stepped by half a span, from
 # start to the end of the record, as {times freqs} at the window centres
 proc meas::window_frequencies {time values start span} {

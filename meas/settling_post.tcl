@@ -6,12 +6,7 @@ proc settling_post {arguments} {
     set folder [meas::run_folder $arguments]
 
     # Read the reference from the enabled balanced point
-    set reference_path [file join $folder settling_reference.dat]
-    puts "reading $reference_path"
-    set reference_wave [meas::read_wave $reference_path]
-    if {[catch {meas::settled_reading [meas::last_part $reference_wave 20e-9]} reading]} {
-        error "reference run, last 20 ns of $reference_path: $reading"
-    }
+    set reading [meas::reference_reading [file join $folder settling_reference.dat] "reference run"]
     set final [dict get $reading freq]
     puts [format "reference run, last 20 ns: %.3f MHz" [expr {$final / 1e6}]]
 

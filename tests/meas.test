@@ -654,6 +654,26 @@ test window_freq-1.3 {a window too long for the record or a bad span fails} -bod
     set messages
 } -result {{no window of 10.000 ns fits between 0.000 ns and the record's end} {window span must be positive, got 0.0} {span is not a number: 'abc'}}
 
+test reference-1.1 {reference reading of a written record} -body {
+    set folder [fresh_folder reference]
+    set path [file join $folder ref.dat]
+    write_wave $path [make_wave 40e-9 5e-12 [list vtank [sine 0.5 2.4e9] vout [sine 0.8 2.4e9]]]
+    set reading [meas::reference_reading $path "reference run"]
+    list [expr {abs([dict get $reading freq] - 2.4e9) < 2.4e6}] [expr {abs([dict get $reading amp] - 0.5) < 5e-4}]
+} -match glob -result {1 1} -output {reading *ref.dat*}
+
+test reference-1.2 {a missing record fails in the reader, a short one fails naming the run} -body {
+    set folder [fresh_folder reference_short]
+    set short [file join $folder short.dat]
+    write_wave $short [make_wave 10e-9 5e-12 [list vtank [sine 0.5 2.4e9] vout [sine 0.8 2.4e9]]]
+    set messages {}
+    foreach path [list [file join $folder none.dat] $short] {
+        catch {meas::reference_reading $path "reference run"} message
+        lappend messages [string match "*reference run*" $message]
+    }
+    set messages
+} -match glob -result {0 1} -output {reading *none.dat*reading *short.dat*}
+
 test settling-1.1 {known answer: the window after the last one outside the tolerance} -body {
     meas::settling_time {10e-9 20e-9 30e-9 40e-9 50e-9} {2405e6 2398.5e6 2400.9e6 2399.6e6 2400.2e6} 2400e6 1e6
 } -match within -result {1e-9 30e-9}

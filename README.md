@@ -72,17 +72,20 @@ must be on `PATH`. With those in place:
 `make sim` runs the whole VCO at the typical corner and prints its frequency,
 amplitude, buffer swing and power. `make test` runs the tcltest files under
 tests/. `make plots` redraws the datasheet plots from the last sign-off run
-and needs gnuplot. `make once` runs the two checks of the phase-noise
-estimate that are kept outside CI (see doc/datasheet.rst) at the typical
-corner, in about 9 minutes.
+and needs gnuplot.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list. This version
-ends with SIGNOFF OPEN. The Verilog-A model and the core layout are not built
-yet. The phase-noise estimate now counts the tail's low-frequency noise and
-misses the specification on the present tail, and the main bench fails its
-comparison with a settled reading, so the phase-noise and main rows are open
-(see signoff/pending and doc/failures.rst).
+ends with SIGNOFF OPEN, because the Verilog-A model and the core layout are
+not built yet (see signoff/pending).
+
+`make once` runs, at the typical corner, the checks that are kept outside
+CI: the tail-current sense and the 1 MHz modulation of the tail that check
+the phase-noise estimate's low-frequency term, the settling after enable and
+the device-probe comparison of the start-up ratio (see doc/datasheet.rst).
+The longest of them, the modulation run, took 929 s on one thread on
+2026-12-23. `make crossings` runs the tuning and negres benches at the three
+crossing corners; its tuning runs took 1636 s on average that day.
 
 ## Bench run times
 
