@@ -332,8 +332,7 @@ place of the gates' common mode makes the estimate pessimistic. Below code 8
 the parked b3 varactor segment also sees vref, against vdd, and kv does not
 include that part of the vref share.
 
-At tt, from ``signoff sim signoff/ilirez.toml noise --corner tt`` on the
-schematic:
+At tt, from the sign-off run of 2026-12-23 on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -343,51 +342,54 @@ schematic:
      - code 8
      - code 15
    * - tank term (dBc/Hz)
-     - -123.8
-     - -124.2
+     - -123.9
      - -124.3
+     - -124.5
    * - varactor bias term (dBc/Hz)
-     - -119.5
-     - -118.2
-     - -118.9
+     - -119.4
+     - -118.3
+     - -119.1
    * - tail and bias low-frequency term (dBc/Hz)
-     - -95.4
-     - -98.3
-     - -101.4
+     - -112.5
+     - -115.1
+     - -117.7
    * - total (dBc/Hz)
-     - -95.3
-     - -98.2
-     - -101.3
+     - -111.4
+     - -113.1
+     - -114.9
    * - R_p (ohm) and Q
-     - 345, 13.7
-     - 275, 12.0
-     - 239, 11.1
+     - 350, 13.8
+     - 278, 12.0
+     - 241, 11.1
    * - K_tail (MHz/V)
-     - 983
-     - 701
-     - 490
+     - 952
+     - 704
+     - 520
    * - frequency change from 95 to 105 uA (MHz)
-     - -20.25
-     - -16.37
-     - -12.57
+     - -19.50
+     - -15.69
+     - -12.21
    * - vref share taken out, kv dvref (MHz)
-     - 4.25
-     - 4.97
-     - 4.59
+     - 3.23
+     - 3.65
+     - 3.33
 
-S_vt is 6.03e-16 V^2/Hz (24.6 nV/rtHz) at every code, and the tail net
-moves by -16.3 mV from 95 to 105 uA. The feed wire reads 0.184 ohm and the
-pair's negative conductance 12.8 mS. The loss now leaves out the pair's own
-conductance, so R_p and Q read 17 to 26% higher than with the earlier loss
-of net conductance plus (gm_n + gm_p)/2, and the tank term is about 0.14 dB
-lower.
+S_vt is 1.25e-17 V^2/Hz (3.54 nV/rtHz) at every code, and the tail net
+moves by -17.1 mV from 95 to 105 uA. The feed wire reads 0.184 ohm and the
+pair's negative conductance 13.3 mS. The worst code is 0 at every corner:
+-111.4 dBc/Hz at tt, -112.9 dBc/Hz at ss_cold and -111.1 dBc/Hz at ff_hot,
+so the specification's -108 dBc/Hz holds with 3.1 dB to spare on the
+schematic, short of the 4 dB that was aimed for to leave room for
+extraction. The stretch goal of -115 dBc/Hz at tt is missed at codes 0 and
+8.
 
-The low-frequency term dominates every code by 17 dB or more, and the worst
-code 0 misses the specification's -108 dBc/Hz by 12.7 dB. In ``.noise``, the
-reference diode XMD of ilirez_tail gives 89% of the noise power at the tail
-net, most of it flicker. The 24-unit mirror copies it to the tail, because
-the 500 ohm gate resistor filters only far above 1 MHz. See
-doc/failures.rst.
+The low-frequency term is still the largest at codes 0 and 8. It fell by
+17 dB when the tail gate line was filtered (see Bias), and its largest part
+is now the thermal and flicker noise of the 24 tail units themselves, which
+no gate filter removes. The next steps would be tail units of lower
+transconductance (longer, at some cost in headroom) or less AM-to-PM
+conversion toward code 0, where K_tail is largest. The varactor-bias term is next, at -116.9
+dBc/Hz at ff_hot.
 
 Checks of the low-frequency term
 --------------------------------

@@ -60,6 +60,15 @@ table doc/design_review.rst, and the design failures met so far
 doc/failures.rst. What is not yet met or built is listed in signoff/pending,
 which `make check` prints.
 
+The three review measurements that led to the present tail were repeated on
+it at tt, code 8 and tune 0.8 V, in the `make once` runs of 2026-12-23. The
+tail current noise at 1 MHz is 44.8 pA/rtHz (323 pA/rtHz before), from
+`tail_sense`. The static pushing is -51.7 MHz/mA against the tail current
+(-50.7 MHz/mA before), from `pushing_fm`. After enable the frequency stays
+within 1 MHz of the reading from the enabled operating point from 55 ns on
+at tt (before, it took about 6 us), from the `settling` bench, and from
+365 ns on at ss_cold in a run of the same bench at that corner.
+
 ## Set-up
 
 The project needs the SKY130 kit under `$PDK_ROOT` (`$PDK_ROOT/sky130A`),
