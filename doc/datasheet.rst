@@ -145,7 +145,7 @@ the PMOS pair 10% and the NMOS pair 4%. The reference diode gives less than
 Operating point
 ---------------
 
-Figures at code 8 from the negres bench, at the enabled balanced point.
+Figures from the sign-off run of 2026-12-23, at the enabled balanced point.
 
 .. list-table::
    :header-rows: 1
@@ -155,33 +155,38 @@ Figures at code 8 from the negres bench, at the enabled balanced point.
      - ss_cold
      - ff_hot
    * - tank common mode (V)
-     - 1.238
-     - 0.887
-     - 1.568
+     - 1.230
+     - 0.879
+     - 1.564
    * - vref (V)
-     - 1.120
-     - 1.275
-     - 0.960
+     - 1.143
+     - 1.271
+     - 1.023
    * - core capacitance at the tank ports, codes 0 to 15 (pF)
-     - 2.39 to 3.29
-     - 2.50 to 3.54
-     - 2.26 to 3.04
+     - 2.33 to 3.23
+     - 2.43 to 3.46
+     - 2.22 to 3.01
    * - varactor Q at tune 0.3, 0.8, 1.3 V
-     - 30.8, 14.3, 46.3
-     - 33.4, 16.7, 44.7
-     - 32.1, 14.2, 50.8
-   * - tank Q, from the noise bench
-     - 9.96
-     - 9.84
-     - 9.75
-   * - tank parallel resistance (ohm)
-     - 229
-     - 219
-     - 232
+     - 31.6, 14.7, 46.3
+     - 33.3, 16.6, 44.7
+     - 35.0, 14.7, 50.8
+   * - tank Q at code 8, from the noise bench
+     - 12.0
+     - 11.8
+     - 12.2
+   * - tank parallel resistance at code 8 (ohm)
+     - 278
+     - 266
+     - 292
    * - lowest supply for a tail within 5% (V)
-     - 1.314
-     - 1.542
-     - 1.091
+     - 1.419
+     - 1.589
+     - 1.276
+
+The headroom row at ss_cold, 1.589 V against the specification's 1.62 V, is
+the thinnest margin of the sign-off corners. The 80/2 um tail units have a
+lower W/L than the 30/0.5 um units they replaced (40 against 60), so they
+need more drain voltage (1.542 V before).
 
 The start-up ratio of the negres bench is G_pair / (G_pair + g_net). G_pair
 is the pair's negative conductance, -Re(Y_pair), where Y_pair is the pair's
@@ -261,6 +266,13 @@ operating point, with the same kick and the same 10 ps step. The bench
 fails when the two differ by more than 1 MHz. The amplitude of that second
 run is the final amplitude against which the amplitude 100 ns after enable
 is judged.
+
+In the sign-off run of 2026-12-23 the enable reading at code 8 and 0.8 V was
+2413.1 MHz at tt, 2369.4 MHz at ss_cold and 2458.4 MHz at ff_hot, and it lay
+0.03, 0.85 and 0.03 MHz from the reading from the enabled operating point.
+The amplitude 100 ns after enable was within 0.69%, 2.15% and 0.56% of the
+final amplitude. The supply power of core, buffer and bias was 7.24 mW at tt
+(6.13 mW at ss_cold, 8.36 mW at ff_hot).
 
 Two slow filters sit in the bias (see Bias below): the 2 Mohm tail gate line
 and the 1 Mohm vref filter. When en is low, and for about 170 ns after it

@@ -141,7 +141,8 @@ plan's fix, the fix column says so.
        every code. ilirez_tail now has 80/2 um mirror units behind a 2 Mohm
        gate filter near 3 kHz, and ilirez_settle bypasses the filter at
        start-up. The tail current noise at 1 MHz fell from 323 to about
-       45 pA/rtHz, and the estimate reads PN_WORST.
+       45 pA/rtHz, and the estimate reads -111.1 dBc/Hz at worst (ff_hot,
+       code 0) in the sign-off run of 2026-12-23.
      - phase_noise in every sign-off run; ``make once`` compares the term
        with a direct tail-current sense (0.67 dB apart) and a 1 MHz
        modulation run (dynamic over static pushing 0.88).
@@ -159,7 +160,8 @@ plan's fix, the fix column says so.
        en is low and at start-up. main compares its enable reading with a
        run from the enabled operating point and fails beyond 1 MHz.
      - function_typical, function, startup_settle and power in every
-       sign-off run (MAIN_DIFF); the settling bench of ``make once``.
+       sign-off run (0.85 MHz at ss_cold at worst); the settling bench of
+       ``make once``.
    * - F4
      - Bias and vref draw 0.4 mA and the tail 2.4 mA against 0.1 mA and
        about 2 mA.

@@ -99,8 +99,9 @@ at 1 MHz confirm the term within 1 dB. The pushing is 490 to 983 MHz/V over the 
 once the vref share is taken out. The noise is the flicker of the reference
 diode XMD in ilirez_tail, which the 24-unit mirror copies to the tail. The
 gate resistor was cut from 5 kohm to 500 ohm for start-up (see above), so it
-filters nothing near 1 MHz. This failure is open, and the phase-noise rows
-miss until the tail or its bias is changed.
+filters nothing near 1 MHz. The tail was redesigned with long mirror units
+behind a 2 Mohm gate filter (next note), and the estimate then read
+-111.1 dBc/Hz at worst in the sign-off run of 2026-12-23.
 
 Enable reading far from the settled frequency
 ---------------------------------------------
@@ -114,7 +115,10 @@ coupling MIMs and pulls vref from 1.127 V to 0.958 V by 100 ns. vref then
 recovers through its filter with a time constant near 1.7 us (0.974 V at
 300 ns, 1.072 V at 2 us). Started from the balanced point, vref stays within
 7 mV of 1.127 V over 1.5 us. The fix belongs to the circuit, because an
-enable run would have to last about 5 us to come within 1 MHz.
+enable run would have to last about 5 us to come within 1 MHz. vref is now
+the source of a PMOS follower whose gate carries the filter, and the settle
+block ties that filter to its source while en is low. In the sign-off run of
+2026-12-23 the two readings of main agreed within 0.85 MHz at every corner.
 
 A filtered tail gate line is pumped by the tail node
 ----------------------------------------------------
