@@ -44,9 +44,9 @@ check: all test
 clean:
 	rm -rf build
 
-# Datasheet plots, from the last sign-off run (needs gnuplot)
+# Datasheet plots, from the last sign-off run and the settling runs (needs gnuplot)
 plots:
-	tclsh doc/plots.tcl build/signoff/ilirez
+	tclsh doc/plots.tcl build/signoff/ilirez $(wildcard build/signoff/ilirez-once.sim.*settling*/spec/settling/*/post.log)
 
 # Crossing corners, run once outside CI
 crossings: all

@@ -212,8 +212,10 @@ Tuning
 The plot gives, for each code, the frequencies at vtune 0.3 V and 1.3 V,
 from the tuning bench. Every code and tune end starts from its own enabled
 balanced point with a seeded noise kick, and is read over the last 20 ns of
-240 ns, after the settle pulse has ended. A reading fails when its amplitude moves by more than 1% or its
-frequency by more than 0.5 MHz between the last two 10 ns windows.
+240 ns, after the settle pulse has ended. A reading fails when its amplitude
+moves by more than 1% or its frequency by more than 0.5 MHz between the last
+two 10 ns windows. At ss_cold these readings lie about 0.85 MHz below the
+level that an enable run reaches (see Start-up and power).
 
 .. list-table::
    :header-rows: 1

@@ -72,3 +72,43 @@ puts $script "plot '$record' every 2::1 using (\$1*1e9):2 with lines lw 0.5 noti
 close $script
 exec gnuplot [file join $data startup.gp]
 puts "wrote [file join $out startup.png]"
+
+# write the settling plot from the post logs of settling runs, when given
+set settling_logs [lrange $argv 1 end]
+if {[llength $settling_logs]} {
+    set curves {}
+    foreach log $settling_logs {
+        puts "reading $log"
+        set corner [file tail [file dirname $log]]
+        set file [file join $data settling_$corner.txt]
+        set stream [open $log]
+        set rows {}
+        foreach line [split [read $stream] \n] {
+            if {[regexp {^\s*(\S+) ns after enable\s+\S+ MHz\s+(\S+) MHz$} $line -> t offset]} {
+                lappend rows "$t $offset"
+            }
+        }
+        close $stream
+        if {![llength $rows]} {
+            error "$log holds no settling rows"
+        }
+        set out_stream [open $file w]
+        puts $out_stream [join $rows \n]
+        close $out_stream
+        lappend curves "'$file' using 1:2 with lines lw 1.5 title '$corner'"
+    }
+    set script [open [file join $data settling.gp] w]
+    puts $script "set terminal pngcairo size 640,360 font ',10' noenhanced"
+    puts $script "set output '[file join $out settling.png]'"
+    puts $script "set xlabel 'time after enable (ns)'"
+    puts $script "set ylabel 'frequency less the reference (MHz)'"
+    puts $script "set title 'Ilirez settling after enable, code 8, vtune 0.8 V, schematic'"
+    puts $script "set grid"
+    puts $script "set yrange \[-6:6\]"
+    puts $script "set arrow from graph 0, first 1 to graph 1, first 1 nohead dt 2"
+    puts $script "set arrow from graph 0, first -1 to graph 1, first -1 nohead dt 2"
+    puts $script "plot [join $curves {, }]"
+    close $script
+    exec gnuplot [file join $data settling.gp]
+    puts "wrote [file join $out settling.png]"
+}

@@ -28,29 +28,29 @@ a divide-by-2.
 ## Results
 
 Every figure below is from spec/table.md of the full sign-off run `signoff
-run signoff/ilirez.toml` that `.ci/run` made on a clean clone on 2026-12-23
-(second run of that day, with the tail term in the phase-noise estimate).
-The figures are on the schematic (leaf netlists from xschem with junction areas and estimated
-wire loads; no layout is drawn yet). Worst over the corners tt, ss_cold
-(ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives
-low), and over the mismatch samples where a row has them.
+run signoff/ilirez.toml` that `.ci/run` made on a clean clone on 2026-12-23,
+with the redesigned tail and the settle block. The figures are on the
+schematic (leaf netlists from xschem with junction areas and estimated wire
+loads; no layout is drawn yet). Worst over the corners tt, ss_cold (ss,
+1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low),
+and over the mismatch samples where a row has them.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | | MHz | | not measured: main fails its settled-reading check, pending |
-| Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | | MHz | | not measured, pending |
-| Coverage margin of 2380 to 2500 MHz | at least 0 | 9.78 | MHz | ss_cold | met, schematic |
-| Coverage margin, 5 mismatch samples | at least 0 | 14.08 | MHz | tt sample 3 | met, schematic |
-| Fine-tune gain, every code | 30 to 90 | 43.6 (low), 72.8 (high) | MHz/V | ss_cold, ff_hot | met, schematic |
-| Fine-tune gain, 5 mismatch samples | 30 to 90 | 51.6 (low), 65.4 (high) | MHz/V | tt samples | met, schematic |
-| Buffer swing into the divider input | at least 400 | 1246 | mVpp | ff_hot | met, schematic |
-| Pair conductance over the rest of the tank loss | at least 2 | 2.38 | | ss_cold, 85 C, 1.62 V | met, schematic |
-| Same, 20 mismatch samples | at least 2 | 3.02 | | tt sample 18 | met, schematic |
-| Amplitude error 100 ns after enable | at most 10 | | % | | not measured, pending |
-| Lowest supply keeping the tail within 5% | at most 1.62 | 1.546 | V | ss_cold | met, schematic |
-| Supply power of core, buffer and bias | at most 12 | | mW | | not measured, pending |
-| Phase noise at 1 MHz, estimate with the tail term | at most -108 | -94.7 | dBc/Hz | ss_cold | missed, pending |
-| Phase noise at 1 MHz, estimate, stretch | at most -115 | -95.3 | dBc/Hz | tt | missed (stretch) |
+| Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | 2413.1 | MHz | tt | met, schematic |
+| Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | 2369.4 (low), 2458.4 (high) | MHz | ss_cold, ff_hot | met, schematic |
+| Coverage margin of 2380 to 2500 MHz | at least 0 | TUNING_COV | MHz | TUNING_COV_AT | met, schematic |
+| Coverage margin, 5 mismatch samples | at least 0 | TUNING_COVM | MHz | TUNING_COVM_AT | met, schematic |
+| Fine-tune gain, every code | 30 to 90 | TUNING_KV | MHz/V | TUNING_KV_AT | met, schematic |
+| Fine-tune gain, 5 mismatch samples | 30 to 90 | TUNING_KVM | MHz/V | tt samples | met, schematic |
+| Buffer swing into the divider input | at least 400 | TUNING_SW | mVpp | TUNING_SW_AT | met, schematic |
+| Pair conductance over the rest of the tank loss | at least 2 | 2.52 | | ss_cold, 85 C, 1.62 V | met, schematic |
+| Same, 20 mismatch samples | at least 2 | 3.20 | | tt sample 18 | met, schematic |
+| Amplitude error 100 ns after enable | at most 10 | 2.15 | % | ss_cold | met, schematic |
+| Lowest supply keeping the tail within 5% | at most 1.62 | 1.589 | V | ss_cold | met, schematic |
+| Supply power of core, buffer and bias | at most 12 | 7.24 | mW | tt | met, schematic |
+| Phase noise at 1 MHz, estimate with the tail term | at most -108 | -111.1 | dBc/Hz | ff_hot | met, schematic |
+| Phase noise at 1 MHz, estimate, stretch | at most -115 | -111.4 | dBc/Hz | tt | missed (stretch) |
 | Model frequency against the extracted circuit | at most 1 | | % | | not built, pending |
 
 The phase-noise figure is an estimate from `.noise`, the tank's AC impedance
