@@ -210,7 +210,7 @@ Tuning
 .. image:: tuning.png
 
 The plot gives, for each code, the frequencies at vtune 0.3 V and 1.3 V,
-from the tuning bench. Every code and tune end starts from its own enabled
+from the tuning bench at tt and ss_cold. Every code and tune end starts from its own enabled
 balanced point with a seeded noise kick, and is read over the last 20 ns of
 240 ns, after the settle pulse has ended. A reading fails when its amplitude
 moves by more than 1% or its frequency by more than 0.5 MHz between the last
@@ -225,29 +225,35 @@ level that an enable run reaches (see Start-up and power).
      - ss_cold
      - ff_hot
    * - code 0, 0.3 to 1.3 V (MHz)
-     - 2567 to 2627
-     - 2540 to 2591
-     - 2593 to 2662
+     - 2594 to 2657
+     - 2569 to 2622
+     - not measured
    * - code 15, 0.3 to 1.3 V (MHz)
-     - 2226 to 2281
-     - 2174 to 2221
-     - 2276 to 2340
+     - 2242 to 2299
+     - 2191 to 2240
+     - not measured
    * - fine-tune gain over the codes (MHz/V)
-     - 52.1 to 63.9
-     - 43.6 to 53.9
-     - 59.6 to 72.8
+     - 53.1 to 65.6
+     - 45.4 to 56.2
+     - not measured
    * - coverage margin of 2380 to 2500 MHz (MHz)
-     - 14.3
+     - 14.5
      - 9.8
-     - 19.0
+     - not measured
    * - largest code step over fine range
-     - 0.56
-     - 0.70
-     - 0.47
+     - 0.57
+     - 0.69
+     - not measured
    * - buffer swing, differential (mVpp)
-     - 1454 to 1569
-     - 1646 to 1790
-     - 1246 to 1344
+     - 1572 to 1661
+     - 1706 to 1826
+     - not measured
+
+The tt and ss_cold columns come from ``signoff sim signoff/ilirez.toml
+tuning`` at each corner on 2026-12-23, on the netlists of the sign-off run.
+In the sign-off run itself every tuning run reached the bench's time-out, so
+ff_hot and the mismatch samples have no figure in this version (see
+README).
 
 The gain steps up at code 8, where the b3 varactor segment joins the base.
 The step between codes 7 and 8 is the largest against the fine range
@@ -286,6 +292,8 @@ nanoseconds and holds byp high for about 130 ns more, in which the reference
 diode restores the gate line. The filters are then left at their running
 bias. vref is the source of a PMOS follower, so the enable step on the
 varactor coupling MIMs no longer reaches a high-impedance node.
+
+.. image:: settling.png
 
 The ``settling`` bench of ``benches/once.toml`` (``make once``) runs 1.2 us
 from enable and reads the frequency in 10 ns windows stepped by 5 ns against

@@ -22,8 +22,14 @@ proc figures {path name} {
 # collect the tuning curves of each corner
 set data [file join build plots]
 file mkdir $data
+set plotted {}
 foreach corner $corners {
     set log [file join $run spec tuning $corner post.log]
+    if {![file exists $log]} {
+        puts "no $log, so $corner is left out of the tuning plot"
+        continue
+    }
+    lappend plotted $corner
     puts "reading $log"
     set low [figures $log freq_lo_mhz]
     set high [figures $log freq_hi_mhz]
@@ -47,7 +53,10 @@ puts $script "set arrow from graph 0, first 2380 to graph 1, first 2380 nohead d
 puts $script "set arrow from graph 0, first 2500 to graph 1, first 2500 nohead dt 2"
 set curves {}
 set colour 1
-foreach corner $corners {
+if {![llength $plotted]} {
+    error "no tuning post log under [file join $run spec tuning]"
+}
+foreach corner $plotted {
     set file [file join $data tuning_$corner.txt]
     lappend curves "'$file' using 1:2:3 with filledcurves lc $colour fs transparent solid 0.3 title '$corner'"
     incr colour

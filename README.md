@@ -33,17 +33,23 @@ with the redesigned tail and the settle block. The figures are on the
 schematic (leaf netlists from xschem with junction areas and estimated wire
 loads; no layout is drawn yet). Worst over the corners tt, ss_cold (ss,
 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low),
-and over the mismatch samples where a row has them.
+and over the mismatch samples where a row has them. In that run every tuning
+run reached the bench's time-out of 30 minutes, so the five tuning rows have
+no value there. Their figures at tt and ss_cold come from `signoff sim
+signoff/ilirez.toml tuning --corner tt` and `--corner ss_cold` of the same
+day on the same netlists. The tuning bench now has 60 minutes a run, and
+the clean-clone run with that setting had not finished when this was
+written.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | 2413.1 | MHz | tt | met, schematic |
 | Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | 2369.4 (low), 2458.4 (high) | MHz | ss_cold, ff_hot | met, schematic |
-| Coverage margin of 2380 to 2500 MHz | at least 0 | TUNING_COV | MHz | TUNING_COV_AT | met, schematic |
-| Coverage margin, 5 mismatch samples | at least 0 | TUNING_COVM | MHz | TUNING_COVM_AT | met, schematic |
-| Fine-tune gain, every code | 30 to 90 | TUNING_KV | MHz/V | TUNING_KV_AT | met, schematic |
-| Fine-tune gain, 5 mismatch samples | 30 to 90 | TUNING_KVM | MHz/V | tt samples | met, schematic |
-| Buffer swing into the divider input | at least 400 | TUNING_SW | mVpp | TUNING_SW_AT | met, schematic |
+| Coverage margin of 2380 to 2500 MHz | at least 0 | 9.76 | MHz | ss_cold | met at tt and ss_cold (single-corner runs), ff_hot not measured |
+| Coverage margin, 5 mismatch samples | at least 0 | | MHz | | not measured: tuning timed out |
+| Fine-tune gain, every code | 30 to 90 | 45.4 (low), 65.6 (high) | MHz/V | ss_cold, tt | met at tt and ss_cold (single-corner runs), ff_hot not measured |
+| Fine-tune gain, 5 mismatch samples | 30 to 90 | | MHz/V | | not measured: tuning timed out |
+| Buffer swing into the divider input | at least 400 | 1572 | mVpp | tt | met at tt and ss_cold (single-corner runs), ff_hot not measured |
 | Pair conductance over the rest of the tank loss | at least 2 | 2.52 | | ss_cold, 85 C, 1.62 V | met, schematic |
 | Same, 20 mismatch samples | at least 2 | 3.20 | | tt sample 18 | met, schematic |
 | Amplitude error 100 ns after enable | at most 10 | 2.15 | % | ss_cold | met, schematic |
@@ -100,15 +106,18 @@ crossing corners; its tuning runs took 1636 s on average that day.
 
 Time of each ngspice run, with its measurement script, in the same clean-clone
 run of `.ci/run`, one thread a run, on this machine (8 cores). The spec check
-of `signoff run` took 10.3 minutes of wall time. `make check` prints these
-times after each run.
+of `signoff run` took 49 minutes of wall time (2962 s). `make check` prints
+these times after each run.
 
 | Bench | Runs | Each run | Contents |
 |---|---|---|---|
-| main | 3 | 120 s (longest 121 s) | .noise for the kick, 310 ns transient from enable, 80 ns from the enabled operating point |
-| tuning | 8 | 366 s (longest 371 s) | .noise, then 32 transients of 70 ns, every code at both tune ends |
-| negres | 35 | 8 s (longest 15 s) | operating point and AC for every code, varactor Q, supply sweep |
-| noise | 3 | 198 s (longest 201 s) | codes 0, 8, 15: .noise, AC and five transients each |
+| main | 3 | 334 s (longest 346 s) | .noise for the kick, 510 ns transient from enable, 250 ns from the enabled operating point |
+| tuning | 8 | 1800 s, cut at the time-out | .noise, then 32 transients of 240 ns, every code at both tune ends |
+| negres | 35 | 36 s (longest 237 s) | operating point and AC for every code, varactor Q, supply sweep |
+| noise | 3 | 900 s (longest 927 s) | codes 0, 8, 15: .noise, AC and five transients each |
+
+The single-corner tuning runs took 1557 s at tt and 1585 s at
+ss_cold, each sharing the cores with a few other runs.
 
 ## Layout of the repository
 
