@@ -12,7 +12,7 @@ T {The detector is biased from vdd through poly, never from the tail's mirrors, 
 T {(such a loop made the operating point hard to find)} -160 -330 0 0 0.25 0.25 {}
 T {Detector: MDA and MDB, biased at the replica MDR, pull det low once the tank swings, against the pull-up RPU} -160 -310 0 0 0.25 0.25 {}
 T {While en is low, and for about 170 ns after it rises (REL, MCEL), enbd holds det and dsl low, which keeps byp high across the enable step} -160 -290 0 0 0.25 0.25 {}
-T {byp = NOR(det, dsl), where dsl follows osc = NOT det through RDL and MCDL (T near 160 ns)} -160 -270 0 0 0.25 0.25 {}
+T {byp = NOR(det, dsl), where dsl follows osc = NOT det through RDL and MCDL (T about 130 ns at tt and ss_cold)} -160 -270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CDP W=3 L=3 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=gdp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=tank_p}

@@ -8,7 +8,7 @@ T {Tail and bias mirrors} -160 -560 0 0 0.4 0.4 {}
 T {Mirror unit 80/2 um in 8 fingers: the large gate area keeps the flicker of the diode, which the mirror copies 24 times, low at 1 MHz} -160 -510 0 0 0.25 0.25 {}
 T {Core tail: 24 units for 2.4 mA, for start-up margin at ff, 85 C, 1.62 V. The enable switches sit in the drains, so the gate line never moves at enable} -160 -490 0 0 0.25 0.25 {}
 T {RF (2 Mohm) with the gate capacitance of the 24 units on ng (about 25 pF) filters the gate line near 3 kHz, far below the 1 MHz offset} -160 -470 0 0 0.25 0.25 {}
-T {MBY shorts RF while the settle block asserts byp (disabled, and about 160 ns after the oscillation starts), so the gate line follows the diode} -160 -450 0 0 0.25 0.25 {}
+T {MBY shorts RF while the settle block asserts byp (disabled, and about 130 ns after the oscillation starts), so the gate line follows the diode} -160 -450 0 0 0.25 0.25 {}
 T {through the tail step at start-up and is then left filtered. MBYD, half the size and driven by bypb, takes back the charge MBY injects} -160 -430 0 0 0.25 0.25 {}
 T {The reference branch (25 uA) mirrors the diode, not the filtered line, and feeds the PMOS mirror that biases vref and the buffer mirror} -160 -410 0 0 0.25 0.25 {}
 T {vref: a PMOS follower over about 50 uA, gate filtered by RVG and MCG so that the follower and RREF noise stay off the varactor gates} -160 -390 0 0 0.25 0.25 {}
