@@ -1,4 +1,4 @@
-# Finger merge of the extracted core
+# Finger and stripe merge of the extracted core
 #
 # tclsh layout/merge.tcl IN.spice OUT.spice CELL "PORTS" [IN.ext]
 #
@@ -7,8 +7,10 @@
 # instance with w summed, nf the finger count and ad, as, pd, ps summed, the
 # form of the schematic, so the kit's mismatch draws the same spread. MOS
 # whose every terminal is one net (shorted dummies) are dropped. Varactor
-# stripes stay one instance each, as drawn: LVS multiplies only by m, and the
-# kit's varactor with W and VM summed is not the same model. Magic gives a
+# stripes in parallel (same model, size and three nets) become one instance
+# with m the stripe count, which ngspice simulates exactly as the stripes and
+# LVS reads as their number; the kit's varactor with W or VM summed is not
+# the same model. Magic gives a
 # metal resistor's body a node of its own; with the .ext file of the
 # flattened cell, each capacitor on such a body is split in halves onto the
 # resistor's two ends. Every other line is kept. Hierarchical
@@ -54,10 +56,17 @@ proc merge::is_mos {model} {
     return [regexp {^sky130_fd_pr__[np]fet_} $model]
 }
 
+proc merge::is_varactor {model} {
+    return [regexp {^sky130_fd_pr__cap_var} $model]
+}
+
 # Return the merged netlist text of a flat ext2spice netlist.
 proc merge::netlist {text cell ports {bodies {}}} {
     set groups [dict create]
     set order {}
+    set stripe_groups [dict create]
+    set stripe_order {}
+    set stripes 0
     set others {}
     set fingers 0
     set dropped 0
@@ -117,6 +126,25 @@ proc merge::netlist {text cell ports {bodies {}}} {
                 dict set group $far [expr {[dict get $group $far] + $b}]
             }
             dict set groups $key $group
+        } elseif {$first_letter eq "x" && [llength $words] >= 5 \
+                && [merge::is_varactor [lindex $words 4]]} {
+            lassign $words name gate well bulk model
+            set params [merge::parse_params [lrange $words 5 end]]
+            foreach key {w l} {
+                if {![dict exists $params $key]} {
+                    error "varactor $name has no $key"
+                }
+            }
+            if {[llength [dict keys $params]] != 2} {
+                error "varactor $name has parameters other than w and l: [lrange $words 5 end]"
+            }
+            incr stripes
+            set key [list $model [dict get $params w] [dict get $params l] $gate $well $bulk]
+            if {![dict exists $stripe_groups $key]} {
+                lappend stripe_order $key
+                dict set stripe_groups $key 0
+            }
+            dict incr stripe_groups $key
         } elseif {$first_letter eq "c" && [llength $words] == 4 \
                 && ([dict exists $bodies [lindex $words 1]] || [dict exists $bodies [lindex $words 2]])} {
             lassign $words name a b value
@@ -152,8 +180,14 @@ proc merge::netlist {text cell ports {bodies {}}} {
         lappend lines "XM$index $drain $gate $source $bulk $model l=$length [join $sizes { }]"
         incr index
     }
+    set varactor_index 0
+    foreach key $stripe_order {
+        lassign $key model width length gate well bulk
+        lappend lines "XV$varactor_index $gate $well $bulk $model w=$width l=$length m=[dict get $stripe_groups $key]"
+        incr varactor_index
+    }
     lappend lines {*}$others ".ends $cell"
-    puts stderr "merge: $fingers fingers into $index MOS, $dropped shorted dummies dropped, $moved resistor-body capacitors split onto their ends, [llength $others] other lines kept"
+    puts stderr "merge: $fingers fingers into $index MOS, $dropped shorted dummies dropped, $stripes varactor stripes into $varactor_index instances, $moved resistor-body capacitors split onto their ends, [llength $others] other lines kept"
     return "[join $lines \n]\n"
 }
 

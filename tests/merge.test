@@ -134,6 +134,42 @@ test merge-4.4 {an unparsed resistor record is refused} -body {
     merge::resistor_bodies {device devres sky130_fd_pr__res_generic_m4 0 0 1 1 "a" "b"}
 } -returnCodes error -match glob -result {unparsed resistor record*}
 
+# Varactor stripes
+
+proc merged_varactors {} {
+    return [merge::netlist [case_file merge_varactors.spice] core "vss vtune xvar_gp xvar_gn"]
+}
+
+# Return each varactor line's nets and sizes
+proc varactor_lines {text} {
+    return [regexp -all -inline -line {^XV\S+ \S+ \S+ \S+ sky130_fd_pr__cap_var_lvt .*$} $text]
+}
+
+test merge-5.1 {parallel stripes become one instance with m the stripe count} -body {
+    varactor_lines [merged_varactors]
+} -result {{XV0 xvar_gn vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=4} {XV1 xvar_gp vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=2} {XV2 vtune xvar_gn vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=1} {XV3 xvar_gn vtune vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=1}}
+
+test merge-5.2 {the stripe count of every instance adds up to the stripes drawn} -body {
+    set total 0
+    foreach line [varactor_lines [merged_varactors]] {
+        regexp {m=([0-9]+)$} $line -> count
+        incr total $count
+    }
+    list $total [regexp -all -line {^X[0-7] } [merged_varactors]]
+} -result {8 0}
+
+test merge-5.3 {a varactor without a length is refused} -body {
+    merge::netlist "X0 a b c sky130_fd_pr__cap_var_lvt w=2\n" core "a b c"
+} -returnCodes error -match glob -result {*varactor X0 has no l*}
+
+test merge-5.4 {a varactor that already has a multiplier is refused} -body {
+    merge::netlist "X0 a b c sky130_fd_pr__cap_var_lvt w=2 l=0.18 m=3\n" core "a b c"
+} -returnCodes error -match glob -result {*parameters other than w and l*}
+
+test merge-5.5 {a garbled varactor parameter is refused} -body {
+    merge::netlist "X0 a b c sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm\n" core "a b c"
+} -returnCodes error -match glob -result {*unparsed parameter 'vm'*}
+
 # Refusals
 
 test merge-3.1 {a multiplier other than 1 is refused} -body {
