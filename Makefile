@@ -45,11 +45,14 @@ $(LINE): line/taper.tcl line/taper_lib.tcl
 	@mkdir -p build/line
 	tclsh line/taper.tcl -out $@
 
-# Magic exits 0 after a script error, so the log is checked too.
-layout: layout/ilirez_core.tcl
+# The core script sources a drawing script for each leaf. Magic exits 0
+# after a script error, so the log is checked too.
+LAYOUT_LEAVES := $(CELLS:%=layout/%.tcl)
+
+layout: layout/ilirez_core.tcl $(LAYOUT_LEAVES)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ilirez_core.tcl > build/layout/magic.log 2>&1 < /dev/null
-	@! grep -n -E '^Error|invalid command|can.t read' build/layout/magic.log || { echo "Magic stopped in layout/ilirez_core.tcl (see build/layout/magic.log)"; exit 1; }
+	@! grep -n -E '^Error|invalid command|can.t read' build/layout/magic.log || { echo "Magic stopped in layout/ilirez_core.tcl or a leaf script it sources (see build/layout/magic.log)"; exit 1; }
 
 # The project's own extraction of the drawn core, with parallel fingers
 # merged and resistor-body capacitance moved to the resistor ends

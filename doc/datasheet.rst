@@ -529,11 +529,11 @@ Layout
 
 .. image:: layout.png
 
-The core is drawn by ``layout/ilirez_core.tcl`` from the kit's device
-generators: 204 by 555 um (0.113 mm2), mirror-symmetric about its vertical
-centre line, with the line's attach plates (tank_p, tank_n) on met5 at the
-top edge. doc/layout.rst gives the floorplan, the matching patterns, every
-wire of the tank and the extraction.
+The core is drawn by ``layout/ilirez_core.tcl`` and a script for each leaf
+from the kit's device generators: 204 by 555 um (0.113 mm2), mirror-symmetric
+about its vertical centre line, with the line's attach plates (tank_p, tank_n)
+on met5 at the top edge. doc/layout.rst gives the floorplan, the matching
+patterns, every wire of the tank and the extraction.
 
 .. list-table::
    :header-rows: 1

@@ -3,14 +3,17 @@ Core layout
 
 .. image:: layout.png
 
-The core is drawn by one Magic Tcl script, ``layout/ilirez_core.tcl``, run by
-``make layout``. Every device comes from the kit's own generators
-(``sky130::<device>_draw``), each in a cell of its own, and the script adds
-only straight wires, vias and labels. Each leaf of the schematic is a Magic
-cell of the same name placed once in ``ilirez_core`` under its schematic
-instance name (``xpair``, ``xvar`` and so on). The GDS and the .mag files are
-written to ``build/layout`` and never committed. ``make layout_picture``
-draws the picture above from the built GDS.
+The core is drawn by Magic Tcl scripts, run by ``make layout``. Each leaf is
+drawn by a script of its own under ``layout/`` (``layout/ilirez_pair.tcl``,
+``layout/ilirez_tail.tcl`` and so on), which ``layout/ilirez_core.tcl``
+sources. That script holds the shared procedures and the assembly of the core.
+Every device comes from the kit's own generators (``sky130::<device>_draw``),
+each in a cell of its own, and the scripts add only straight wires, vias and
+labels. Each leaf of the schematic is a Magic cell of the same name placed
+once in ``ilirez_core`` under its schematic instance name (``xpair``, ``xvar``
+and so on). The GDS and the .mag files are written to ``build/layout`` and
+never committed. ``make layout_picture`` draws the picture above from the
+built GDS.
 
 The core is 204 um wide and 555 um tall (0.113 mm2). It is mirror-symmetric
 about its vertical centre line: every tank device of the P side lies left of

@@ -134,7 +134,7 @@ times after each run.
 |---|---|
 | xschem/ | the seven leaf schematics |
 | spice/ | ilirez_core.spice, the level above, and divider_load.spice, a bench cell |
-| layout/ | the core's Magic layout script, its extraction script, the finger merge and the picture script |
+| layout/ | the core's Magic layout scripts (the assembly and one for each leaf), its extraction script, the finger merge and the picture script |
 | line/ | the tapered-line generator |
 | benches/ | the ngspice decks and their shared fixture |
 | meas/ | Tcl measurement procedures, run after the decks |
