@@ -143,3 +143,4 @@ once: all $(SENSE) build/once/ilirez_pair_gate.spice
 	signoff sim benches/once.toml tail_sense pushing_fm settling --corner tt --samples 0
 	signoff sim benches/once.toml negres_probe --corner tt --samples 0 --schematic
 	signoff sim benches/gate_resistance.toml negres --corner ss_cold --samples 0
+	signoff sim benches/once.toml powerup_op --corner tt,ss_cold,ff_hot --samples 0

@@ -33,6 +33,9 @@ rb1 b1_drive b1 1k
 rb0 b0_drive b0 1k
 rtune tune_drive vtune 1k
 
-* Start the varactor nodes near their bias. From an all-zero guess, Newton's
-* first steps can take the kit varactor's cosh() out of range.
-.nodeset v(xdut.xvar.gp)=1.1 v(xdut.xvar.gn)=1.1 v(xdut.xvar.w3)={vdd} v(xdut.vref)=1.1
+* Start the varactor nodes at their bias: gp and gn near vref, and w3 at
+* vtune for codes 8 to 15 (b3 high ties it to vtune) or at vdd below. From an
+* all-zero guess, Newton's first steps can take the kit varactor's cosh() out
+* of range.
+.nodeset v(xdut.xvar.gp)=1.1 v(xdut.xvar.gn)=1.1 v(xdut.vref)=1.1
+.nodeset v(xdut.xvar.w3)={code >= 8 ? tune : vdd}

@@ -31,11 +31,17 @@ vvar_cm var_cm 0 1.3
 rvar_p var_p var_cm 1meg
 rvar_n var_n var_cm 1meg
 ivar var_n var_p dc 0 ac 1
-.nodeset v(xvaractor.gp)=1.1 v(xvaractor.gn)=1.1 v(xvaractor.w3)={vdd}
+.nodeset v(xvaractor.gp)=1.1 v(xvaractor.gn)=1.1 v(xvaractor.w3)={tune_probe}
 
 * KLU, since this deck runs no .noise; the sparse solver found the AC matrix
-* of one mismatch sample singular
-.options klu
+* of one mismatch sample singular.
+* At -40 C on the ff models, Newton does not converge from the fixture's start
+* on the extracted core, and ngspice's dynamic gmin stepping, which restarts
+* every node from 0 V, drove the varactor gate node xvar_gp to about 1e13 V,
+* where the kit varactor's cosh() is out of range and the run is void. With
+* gmin stepping off, source stepping finds the point; benches/powerup_op.sp
+* shows that it is the state a transient from power-up reaches.
+.options klu gminsteps=0
 
 .control
 set num_threads=1

@@ -231,5 +231,32 @@ Operating points at -40 C on the extracted core
 The negres bench's operating points at -40 C need gmin stepping, on the
 schematic too (166 steps in a run), and on signoff's own extraction of the
 core, with one device a finger, each of them took about 13 s: the -40 C runs
-did not finish within 30 minutes. With the fingers merged the runs finish
-but stay the slowest of the core's configuration. Not fixed yet.
+did not finish within 30 minutes. With the fingers merged the runs finished,
+but the two ff_hot runs at -40 C printed "out of range for cosh" from the
+kit varactor and were void.
+
+Cause: at -40 C on the ff models Newton does not converge from the
+fixture's start at any code, and ngspice's dynamic gmin stepping, which
+sets every node to 0 V before it starts, drove the varactor gate node
+xvar_gp to about 1e13 V, out of the range of the varactor model's cosh().
+A copy of the kit model with a cosh() probe on each terminal named the gate
+node; its well and internal nodes stayed in range. The node is not short of
+a DC path: at the operating point every node of the extraction reaches a
+port through a resistor or a conducting channel (xvar_gp through its 10 um
+bias resistor to vref). Starts do not cure it either: no single node's
+start let Newton converge, only starts on every named node together with
+the switched-on bank plates did, and a different handful fails.
+
+Fix: the negres bench runs with gmin stepping off, so that ngspice goes from
+Newton to source stepping, which finds every point with no error; the
+fixture also starts xvar.w3 at vtune for codes 8 to 15 (b3 ties it there)
+and at vdd below, where it had been vdd for every code.
+benches/powerup_op.sp (``make once``) shows that the point found is the
+state a power-up reaches: at codes 0 and 15 it ramps every source from 0
+over 1 us with the tank damped by 20 ohm across its ports (no DC current
+flows in it), runs 3 ms, because the tail mirror's gate filter settles over
+about a millisecond, and compares all 357 node voltages with the operating
+point. At ff_hot, -40 C, 1.62 V and 1.98 V the largest difference is
+0.21 mV, at the tail node td (``signoff sim benches/once.toml powerup_op
+--corner ff_hot --samples 0``). The core's -40 C negres runs now take about
+20 s each instead of up to 41 minutes.
