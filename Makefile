@@ -72,16 +72,25 @@ test:
 	tclsh tests/all.tcl
 
 # The configurations run side by side, each into its own log, which is
-# printed once all have ended; the drawn core's slow -40 C runs then share
-# the cores with the whole VCO's benches.
-check: all extract test
-	@mkdir -p build/check; status=0; \
+# printed once all have ended. doc/cpu_watch.tcl notes the CPU time of every
+# ngspice run meanwhile; the shell's times gives each configuration's CPU
+# time in all, and doc/ci_budget.tcl holds it against CI's 2-core budget.
+check:
+	@mkdir -p build/check; start=$$(date +%s); \
+	$(MAKE) all extract test || exit 1; \
+	echo $$(( $$(date +%s) - start )) > build/check/build.seconds; \
+	rm -f build/check/stop build/check/cpu.txt; \
+	tclsh doc/cpu_watch.tcl build/check/cpu.txt build/check/stop & watch=$$!; \
+	jobs=""; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "== starting signoff run $$config"; \
-	    ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	    ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; \
+	      times > build/check/$$name.times ) & jobs="$$jobs $$!"; \
 	done; \
-	wait; \
+	wait $$jobs; touch build/check/stop; wait $$watch; \
+	echo $$(( $$(date +%s) - start )) > build/check/wall.seconds; \
+	status=0; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; cat build/check/$$name.log; \
@@ -89,8 +98,10 @@ check: all extract test
 	done; \
 	echo "== bench run times"; \
 	for config in $(CONFIGS); do \
-	    echo "-- $$config"; tclsh doc/bench_times.tcl build/signoff/$$(basename $$config .toml); \
+	    echo "-- $$config"; tclsh doc/bench_times.tcl build/signoff/$$(basename $$config .toml) build/check/cpu.txt || status=1; \
 	done; \
+	echo "== time budget"; \
+	tclsh doc/ci_budget.tcl build/check $(foreach c,$(CONFIGS),$(basename $(notdir $(c)))) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

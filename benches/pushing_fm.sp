@@ -16,7 +16,7 @@ imodulation 0 xdut.tail dc 0 sin(0 {modulation} 1meg)
 * Reference copy of the tail wire, read for its resistance at the corner. It
 * must keep the drawn size of rwire_tail in the core.
 itail_ref 0 tail_ref dc 1m
-rtail_ref tail_ref 0 sky130_fd_pr__res_generic_m4 w=6.3 l=338.08
+rtail_ref tail_ref 0 sky130_fd_pr__res_generic_m4 w=6.3 l=341.17
 
 .options sparse
 

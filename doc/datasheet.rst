@@ -16,7 +16,10 @@ and estimated wire loads in ``spice/ilirez_core.spice``. The core is drawn
 (see Layout and doc/layout.rst), but the whole VCO's benches do not yet run
 on its extraction, so only the start-up ratio of the Layout section is an
 extracted figure. The specification holds most rows on extracted
-transistors.
+transistors. signoff/ilirez.toml now runs the whole VCO's benches on the
+core's extraction (base varactor 228 stripes a side, MIM load 11.65 um);
+the tables below still give the schematic's run of 2026-12-23 until the next
+whole sign-off run replaces them.
 
 Resonator
 ---------

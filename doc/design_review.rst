@@ -4,7 +4,9 @@ Design review findings
 The architecture plan was reviewed before design, and a second reading of the
 plan against the specification followed. This table keeps each finding with
 the test or run that now covers it. Findings R1 to R9 come from the first
-review, S1 to S5 from the second. Where the built circuit departs from the
+review, S1 to S5 from the second, the L rows from the review of the drawn
+layout, H1 to H6 from the review of the drawn core and J1 to J5 from the
+review of the plan for the VCO on its extraction. Where the built circuit departs from the
 plan's fix, the fix column says so.
 
 .. list-table::
@@ -309,3 +311,99 @@ drawn core does about each.
      - doc/layout.rst states each MIM's plates. The planted layout fault
        reverses one load MIM.
      - The fault of signoff/ilirez_core.toml, caught by LVS.
+   * - H1
+     - The extraction adds about 0.47 pF at the tank ports, and main at tt
+       on it read 2247.2 MHz at code 8, so the whole band sat below
+       2380 MHz; the schematic's wire estimate was about a tenth of what
+       was drawn.
+     - serious
+     - The MIM load is trimmed (16.0 um, then 11.65 um with the larger
+       varactor of J4), and the schematic's wire loads are set from the
+       extraction, feed by feed.
+     - Every row of signoff/ilirez.toml on the extraction; ``make
+       crossings`` on the extraction.
+   * - H2
+     - The extraction kept 462 single-stripe varactors: 351 s for a 20 ns
+       transient against 1.7 s merged. Merged with m, a group shares one
+       mismatch draw.
+     - serious
+     - ``make extract`` writes each group as one kit instance with m equal
+       to its count; the mismatch rows stay judged on that form (J4).
+     - tests/merge.test; pex; the CI times; coverage_mismatch and
+       fine_tune_mismatch.
+   * - H3
+     - The ff_hot runs at -40 C ended with "out of range for cosh" in the
+       varactor, so startup_gm had no value there.
+     - serious
+     - The node that ran away is the varactor gate xvar_gp, in ngspice's
+       dynamic gmin stepping, which starts every node at 0 V; it has a DC
+       path (its bias resistor to vref). negres searches with gmin
+       stepping off, so source stepping finds each point, and the fixture
+       starts w3 right for each code (doc/failures.rst).
+     - startup_gm in both configurations, every run with a value;
+       benches/powerup_op.sp.
+   * - H4
+     - The feeds' inductance is in no simulated figure; the bank feed alone
+       lowers code 15 by about 3 MHz.
+     - moderate
+     - The coverage margin stays above the estimate at every corner; the
+       datasheet's tuning table gives the margin less the estimate, and
+       the tail strap's inductance is estimated there.
+     - coverage at every corner; the datasheet's tuning table.
+   * - H5
+     - A schematic-only fault changes nothing simulated once the benches
+       run the extraction.
+     - moderate
+     - tests/faults/tail_ratio.patch sizes the tail mirror at 12 units in
+       the schematic and in the drawing (J1).
+     - The fault of signoff/ilirez.toml.
+   * - H6
+     - CI took about 56 minutes on 8 cores, mostly the core's -40 C runs.
+     - moderate
+     - Merged varactors and the -40 C fix (the core's runs take about 20 s
+       each); ``make check`` prints each bench's CPU time, the minutes in
+       series and the 2-core budget (J3).
+     - The README's bench-time table, from the CI run.
+   * - J1
+     - A tail fault drawn only in the layout makes the extraction differ
+       from its schematic, which signoff reports as an error, not a catch.
+     - serious
+     - One patch changes the unit count in xschem/ilirez_tail.sch and in
+       the tail's drawing procedure (``set units``), built by ``make all
+       extract``.
+     - The fault of signoff/ilirez.toml, expected to fail spec:startup_gm.
+   * - J2
+     - The MIM-load fault patch stops applying once the layout is split and
+       the load trimmed.
+     - moderate
+     - The layout split landed alone, shown unchanged by a KLayout XOR and
+       LVS; the patch is written again against layout/ilirez_mimload.tcl.
+     - ``signoff run signoff/ilirez_core.toml --only faults`` (LVS catches
+       it).
+   * - J3
+     - 30 minutes of wall time was not shown to close, and no CPU ceiling
+       was set.
+     - moderate
+     - ``make check`` notes each ngspice run's CPU time (doc/cpu_watch.tcl)
+       and holds the total against 2 x (120 minutes less the minutes in
+       series) (doc/ci_budget.tcl), and fails past it.
+     - The CI run's time budget lines.
+   * - J4
+     - A mismatch row sent to pending because of the shared draw would
+       leave CI green for any later miss.
+     - moderate
+     - fine_tune_mismatch missed at ss_cold on the m form, so the base
+       varactor grew from 176 to 228 stripes a side (doc/failures.rst).
+       After three attempts it misses at the top at tt and ff_hot (sample
+       2) and is listed in signoff/pending with its figures; the VM form's
+       spread is not yet in the datasheet.
+     - fine_tune_mismatch and coverage_mismatch.
+   * - J5
+     - A bench resistor on a core net, a start that lands on another
+       solution, and a w3 start of vdd for every code.
+     - moderate
+     - Benches give starts only, w3 right for each code; no bench element
+       ties a core net. benches/powerup_op.sp shows that each -40 C point
+       is the state a 3 ms power-up transient reaches, within 1 mV at every
+       node.
+     - ``make once`` (powerup_op at tt, ss_cold and ff_hot).

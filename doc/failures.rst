@@ -259,4 +259,55 @@ about a millisecond, and compares all 357 node voltages with the operating
 point. At ff_hot, -40 C, 1.62 V and 1.98 V the largest difference is
 0.21 mV, at the tail node td (``signoff sim benches/once.toml powerup_op
 --corner ff_hot --samples 0``). The core's -40 C negres runs now take about
-20 s each instead of up to 41 minutes.
+20 s each instead of up to 41 minutes. Not yet fixed at every crossing
+corner: in ``make crossings`` of 2026-12-24 the run at ff, passives high,
+-40 C, 1.62 V still printed "out of range for cosh" during source stepping
+and gave no value.
+
+Varactor stripes made the extracted VCO 200 times slower
+--------------------------------------------------------
+
+Magic extracts each varactor stripe as an instance of its own, 462 of them
+then. A 20 ns transient of the whole VCO at tt, code 8, on that netlist took
+351 s of analysis against 1.7 s with the stripes merged and 1.2 s on the
+schematic, so a tuning run would have taken about a day and a half. The
+cause is the same as the first entry: the kit varactor is a behavioural
+model, and its evaluation dominates the load. ``make extract`` now writes
+each group of parallel stripes as one kit instance with ``m`` equal to its
+count (tests/merge.test), which gives the same AC capacitance and Q to ten
+digits. ``VM`` would drop 175 of every 176 of the model's 0.15 fF terminal
+capacitors, and signoff refuses to simulate it. The m copies share one
+mismatch draw, so the varactor's spread on this netlist is overstated (see
+the next entry).
+
+The band fell 165 MHz on the extraction
+---------------------------------------
+
+On the extraction, main at tt read 2247.2 MHz at code 8 and 0.8 V against
+2412.7 MHz on the schematic, below 2380 MHz, and negres at ss_cold read
+2.90 to 3.88 pF of core capacitance at the tank ports against 2.43 to
+3.46 pF. The wiring the extraction adds is about 0.45 pF across the tank
+(0.16 pF of it between the two sides, most of it on the pair feeds), where
+the schematic's estimate had put 40 fF on each tank node. The MIM load,
+the fixed capacitance, gave it back: 16.0 um plates became 12.2 um, and
+main at tt read 2414.0 MHz. The schematic's wire loads in
+spice/ilirez_core.spice are now the extracted capacitance of each feed.
+
+Fine-tune gain under the shared varactor draw
+---------------------------------------------
+
+With the varactor merged, tuning at ss_cold missed fine_tune_mismatch:
+25.27 MHz/V at code 7 of mismatch sample 4, where the nominal is
+43.7 MHz/V. One draw moves all 176 stripes of a half together, so a sample
+moves the varactor by tens of percent, where 176 separate stripes would
+average out. The fine-tune gain spans 70/25.27 = 2.77 from ff_hot to this
+sample, against 90/30 = 3 allowed, so there is room for about 8% only. The
+base varactor grew from 16 by 11 stripes a side to 18 by 12 (216), with the
+b3 segment at 5 by 12 (60), and the MIM load shrank to 11.75 um: that gave
+29.79 MHz/V, still 0.21 short, as the gain grows slower than the stripe
+count (about as its 0.8th power). The base varactor is now 19 by 12 (228)
+and the MIM load 11.65 um (main at tt: 2415.9 MHz at code 8). In signoff sim
+tuning runs of 2026-12-24 ss_cold now reads 30.49 MHz/V at worst, but the
+samples' draws moved with the netlist, and sample 2 reads 96.83 MHz/V at tt
+and 101.61 MHz/V at ff_hot, over the 90 limit. Not fixed: the row stays in
+signoff/pending with these figures.

@@ -140,13 +140,13 @@ proc draw_core {} {
     # Magic's full-rule DRC adds false licon.16 markers on a varactor row at
     # some heights (42 more at 434 um), so check their count whenever the
     # varactor moves.
-    set rows {
-        xtail    ilirez_tail      9.9  130.42
-        xsettle  ilirez_settle  147.4   94.19
-        xbank    ilirez_bank    247.9  162.3
-        xvar     ilirez_varactor 416.4  56.5
-        xpair    ilirez_pair    479.4   27.3
-    }
+    set var_h [varactor_height]
+    set rows [list \
+        xtail    ilirez_tail      9.9  130.42 \
+        xsettle  ilirez_settle  147.4   94.19 \
+        xbank    ilirez_bank    247.9  162.3 \
+        xvar     ilirez_varactor 416.4  $var_h \
+        xpair    ilirez_pair    [expr {416.4 + $var_h + 6.5}]   27.3]
     foreach {inst cell y height} $rows {
         set base($inst) $y
         set top($inst) [expr {$y + $height}]
@@ -158,7 +158,8 @@ proc draw_core {} {
     set top(xbuf) [expr {$base(xbuf) + 17.1}]
     set plate_lo [expr {$top(xbuf) + 2.5}]
     set plate_hi [expr {$plate_lo + 6.0}]
-    set load_y [expr {$plate_hi + 10.0}]
+    set load_half [expr {[mimload_side] / 2.0}]
+    set load_y [expr {$plate_hi + $load_half + 2.0}]
 
     # keep the edge columns in order outward: signal risers, vdd trunk, vss trunk
     set edge 102.0
@@ -199,8 +200,9 @@ proc draw_core {} {
     # join the MIM load strips to the attach plates. The tank_p drop keeps
     # the met5 spacing of 1.6 um from the end of the tank_n strip. The plates
     # reach in to the buffer lanes on either side of the centre line.
-    rect metal5 -18.5 $plate_hi -4.4 [expr {$load_y + 6.0}]
-    rect metal5 4.4 $plate_hi 18.5 [expr {$load_y - 6.0}]
+    set load_edge [expr {[mimload_side] + 2.5}]
+    rect metal5 [expr {-$load_edge}] $plate_hi -4.4 [expr {$load_y + $load_half - 2.0}]
+    rect metal5 4.4 $plate_hi $load_edge [expr {$load_y - $load_half + 2.0}]
     pin tank_p metal5 -48.0 $plate_lo [expr {-[lindex $lane(buf) 0]}] $plate_hi 10
     pin tank_n metal5 [lindex $lane(buf) 0] $plate_lo 48.0 $plate_hi 11
 
@@ -327,14 +329,15 @@ proc draw_core {} {
     pin vss metal4 -$edge [expr {$base(xtail) + 55.0}] [expr {-$edge + 10.0}] [expr {$base(xtail) + 65.0}] 2
 
     # extend every leaf rail to its trunks and drop vias there
-    set rails {
-        xtail   vss {2.5 4.5} 68.4      xtail   vdd {125.92 127.92} 68.4
-        xsettle vss {2.5 4.5} 39.5      xsettle vdd {92.19 94.19} 39.5
-        xbank   vdd {158.7 160.3} 38.0  xbank   vss {160.7 162.3} 38.0
-        xvar    vdd {52.9 54.5} 70.0    xvar    vss {54.9 56.5} 70.0
-        xpair   vss {0.0 1.5} 52.2      xpair   vdd {25.8 27.3} 52.2
-        xbuf    vdd {15.6 17.1} 16.6
-    }
+    set var_rails [list vdd [list [expr {$var_h - 3.6}] [expr {$var_h - 2.0}]] 70.0 \
+        xvar vss [list [expr {$var_h - 1.6}] $var_h] 70.0]
+    set rails [list \
+        xtail   vss {2.5 4.5} 68.4      xtail   vdd {125.92 127.92} 68.4 \
+        xsettle vss {2.5 4.5} 39.5      xsettle vdd {92.19 94.19} 39.5 \
+        xbank   vdd {158.7 160.3} 38.0  xbank   vss {160.7 162.3} 38.0 \
+        xvar    {*}$var_rails \
+        xpair   vss {0.0 1.5} 52.2      xpair   vdd {25.8 27.3} 52.2 \
+        xbuf    vdd {15.6 17.1} 16.6]
     foreach {inst net span half} $rails {
         lassign $span lo hi
         set y1 [expr {$base($inst) + $lo}]
@@ -387,7 +390,7 @@ proc draw_core {} {
     }
 
     puts [format "core: feeds pair %.3f, varactor %.3f, bank %.3f, buffer %.3f; tail strap w 6.3 l %.3f; height %.3f" \
-        $length(pair) $length(var) $length(bank) $length(buf) $strap_l [expr {$load_y + 8.2}]]
+        $length(pair) $length(var) $length(bank) $length(buf) $strap_l [expr {$load_y + $load_half + 0.2}]]
     save ilirez_core
 }
 

@@ -97,7 +97,11 @@ proc draw_tail {} {
         }
     }
 
-    # Place the tail array: 5 rows of 7 units, dummies at both ends, MD in the centre
+    # Place the tail array: 5 rows of 7 units, dummies at both ends, MD in the
+    # centre. The mirror's units (MT in xschem/ilirez_tail.sch) fill the 24
+    # other inner places row by row from the bottom; a place left over by a
+    # smaller count stays empty.
+    set units 24
     set y_array [expr {$y_bottom + 2 * [lindex $rf 3] + 1.5}]
     for {set row 0} {$row < 5} {incr row} {
         set cy($row) [expr {$y_array + $unit_y / 2 + $row * $unit_y}]
@@ -105,9 +109,17 @@ proc draw_tail {} {
     for {set col 0} {$col < 7} {incr col} {
         set cx($col) [expr {($col - 3) * $unit_x}]
     }
+    set placed 0
     for {set row 0} {$row < 5} {incr row} {
         for {set col 0} {$col < 7} {incr col} {
-            place ilirez_tail_unit xmt_${row}_$col $cx($col) $cy($row)
+            set inner [expr {$col > 0 && $col < 6 && !($row == 2 && $col == 3)}]
+            set drawn($row,$col) [expr {!$inner || $placed < $units}]
+            if {$inner && $drawn($row,$col)} {
+                incr placed
+            }
+            if {$drawn($row,$col)} {
+                place ilirez_tail_unit xmt_${row}_$col $cx($col) $cy($row)
+            }
         }
     }
     set top [expr {$y_array + 5 * $unit_y}]
@@ -196,6 +208,9 @@ proc draw_tail {} {
         rect metal2 [expr {-3.5 * $unit_x}] [expr {$y - 3.5}] [expr {3.5 * $unit_x}] [expr {$y - 1.5}]
         rect metal2 [expr {$cx(1) - 9.5}] [expr {$y + 1.5}] [expr {$cx(5) + 9.5}] [expr {$y + 3.5}]
         for {set col 1} {$col < 6} {incr col} {
+            if {!$drawn($row,$col)} {
+                continue
+            }
             set diode [expr {$row == 2 && $col == 3}]
             set k 0
             foreach x [tail_columns $cx($col) 8 2] {

@@ -28,11 +28,23 @@ proc varactor_array {cell fingers rows} {
         dev_sub_dist 0 sub_surround 0.32 set_x_to_guard 0.6 set_y_to_guard 0.6 gshield 0]
 }
 
+# Array sizes: vb fingers, v3 fingers and rows (19 x 12 and 5 x 12 stripes a
+# side), and the leaf height that follows from the rows
+proc varactor_size {} {
+    return {19 5 12}
+}
+
+proc varactor_height {} {
+    lassign [varactor_size] vb_fingers v3_fingers rows
+    return [expr {18.55 + ($rows - 1) * 3.09 + 7.05}]
+}
+
 proc draw_varactor {} {
     start_cell ilirez_varactor
     device ilirez_varactor_cc sky130_fd_pr__cap_mim_m3_1 {w 17.5 l 17.5}
-    varactor_array ilirez_varactor_vb 16 11
-    varactor_array ilirez_varactor_v3 5 11
+    lassign [varactor_size] vb_fingers v3_fingers rows
+    varactor_array ilirez_varactor_vb $vb_fingers $rows
+    varactor_array ilirez_varactor_v3 $v3_fingers $rows
     device ilirez_varactor_rb sky130_fd_pr__res_high_po_0p35 {w 0.35 l 10}
     set gate {topc 1 botc 0}
     device ilirez_varactor_mni sky130_fd_pr__nfet_01v8 [list w 0.5 l 0.15 {*}$gate]
@@ -42,16 +54,18 @@ proc draw_varactor {} {
     device ilirez_varactor_mtn sky130_fd_pr__nfet_01v8 [list w 2 l 0.15 {*}$gate]
     load ilirez_varactor
 
-    set top 56.5
-    set yc 34.0
+    # the arrays keep their lowest row and left edge as they grow: rows add
+    # on top, and vb fingers toward the centre line
     set pitch_x 0.86
     set pitch_y 3.09
-    set rows 11
-    set vb_x -14.2
+    set yc [expr {18.55 + ($rows - 1) / 2.0 * $pitch_y}]
+    set top [varactor_height]
+    set vb_x [expr {-20.65 + ($vb_fingers - 1) / 2.0 * $pitch_x}]
     set v3_x -26.89
     set gp_col {-31.2 -30.2}
     set w3_col {-23.3 -22.5}
-    set vt_col {-6.3 -5.5}
+    set vb_end [expr {$vb_x + ($vb_fingers - 1) / 2.0 * $pitch_x}]
+    set vt_col [list [expr {$vb_end + 1.45}] [expr {$vb_end + 2.25}]]
 
     # place the coupling MIMs 2 by 2 a side, bottom-plate straps outward
     set mim_x {-60.0 -41.5}
@@ -91,9 +105,9 @@ proc draw_varactor {} {
     for {set row 0} {$row < $rows} {incr row} {
         lappend row_y [expr {$yc + ($row - ($rows - 1) / 2.0) * $pitch_y}]
     }
-    set vb_last [expr {$vb_x + 7.5 * $pitch_x}]
-    set vb_first [expr {$vb_x - 7.5 * $pitch_x}]
-    set v3_first [expr {$v3_x - 2 * $pitch_x}]
+    set vb_last $vb_end
+    set vb_first [expr {$vb_x - ($vb_fingers - 1) / 2.0 * $pitch_x}]
+    set v3_first [expr {$v3_x - ($v3_fingers - 1) / 2.0 * $pitch_x}]
 
     # stack vias on every gate contact pair and run met3 lines to gp
     set first [lindex $row_y 0]
@@ -105,7 +119,7 @@ proc draw_varactor {} {
     }
     lappend lines [list [expr {$last + 1.275}] [expr {$last + 1.115}] [expr {$last + 1.435}]]
     set fingers {}
-    foreach start [list $v3_first $vb_first] count {5 16} {
+    foreach start [list $v3_first $vb_first] count [list $v3_fingers $vb_fingers] {
         for {set finger 0} {$finger < $count} {incr finger} {
             lappend fingers [expr {$start + $finger * $pitch_x}]
         }
@@ -155,7 +169,7 @@ proc draw_varactor {} {
     pin w3 metal2 $wx1 $col_y1 $wx2 $col_y2
 
     # tie the array guard rings to vss
-    set ring_y [expr {$yc + 5 * $pitch_y + 2.125}]
+    set ring_y [expr {$yc + ($rows - 1) / 2.0 * $pitch_y + 2.125}]
     foreach x [list $vb_x $v3_x] {
         varactor_mcon [expr {$x - 0.6}] [expr {$ring_y - 0.17}] [expr {$x + 0.6}] $ring_y
         varactor_twin metal1 [expr {$x - 0.3}] [expr {$ring_y - 0.23}] [expr {$x + 0.3}] [expr {$top - 0.1}]
@@ -190,7 +204,8 @@ proc draw_varactor {} {
     set track(b3) 14.0
     set stub [expr {$rb_x + 6.0}]
     varactor_track $track(vref) [expr {$stub - 0.3}] [expr {-$stub + 0.3}]
-    varactor_track $track(vtune) $tx1 [expr {-$tx1}]
+    set vt_reach [expr {max(-$tx1, 6.3)}]
+    varactor_track $track(vtune) [expr {-$vt_reach}] $vt_reach
     varactor_track $track(w3) $wx1 [expr {-$wx1}]
     varactor_track $track(vss) [expr {$rb_x - 1.2}] [expr {-$rb_x + 1.2}]
 

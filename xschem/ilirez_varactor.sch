@@ -6,8 +6,8 @@ S {}
 E {}
 T {MIM-coupled MOS varactor} -160 -460 0 0 0.4 0.4 {}
 T {Fingers of 2/0.18 um: the best Q of the kit's varactor near its C-V step, about 13 at 2.44 GHz} -160 -420 0 0 0.25 0.25 {}
-T {Base: 176 fingers a side, which gives 44 to 73 MHz/V of fine-tune gain over the corners} -160 -400 0 0 0.25 0.25 {}
-T {b3 segment: 55 fingers a side; while b3 is clear its wells are parked at vdd, near its capacitance at 1.3 V} -160 -380 0 0 0.25 0.25 {}
+T {Base: 228 fingers a side (19 by 12), sized so that fine-tune gain stays inside 30 to 90 MHz/V at ss_cold and ff_hot with the mismatch samples} -160 -400 0 0 0.25 0.25 {}
+T {b3 segment: 60 fingers a side (5 by 12); while b3 is clear its wells are parked at vdd, near its capacitance at 1.3 V} -160 -380 0 0 0.25 0.25 {}
 T {Coupling MIMs: four 17.5 um units a side (2.5 pF), about four times the mean varactor capacitance (0.5 to 0.7 pF a side)} -160 -360 0 0 0.25 0.25 {}
 T {Bottom plates face the tank, so their parasitic adds to the fixed tank capacitance only} -160 -340 0 0 0.25 0.25 {}
 T {The kit symbol writes both VM and m, which squares the finger count in ngspice, so VM alone is written here} -160 -300 0 0 0.25 0.25 {}
@@ -26,19 +26,19 @@ C {sky130_fd_pr/res_high_po.sym} 450 0 0 0 {name=RBN W=0.35 L=10 model=res_high_
 C {lab_pin.sym} 450 -30 0 1 {name=l8 lab=gn}
 C {lab_pin.sym} 450 30 0 1 {name=l9 lab=vref}
 C {lab_pin.sym} 430 0 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 0 200 0 0 {name=VBP W=2 L=0.18 VM=176 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 0 200 0 0 {name=VBP W=2 L=0.18 VM=228 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 0 170 0 1 {name=l11 lab=gp}
 C {lab_pin.sym} 0 230 0 1 {name=l12 lab=vtune}
 C {lab_pin.sym} -40 220 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 150 200 0 0 {name=VBN W=2 L=0.18 VM=176 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 150 200 0 0 {name=VBN W=2 L=0.18 VM=228 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 150 170 0 1 {name=l14 lab=gn}
 C {lab_pin.sym} 150 230 0 1 {name=l15 lab=vtune}
 C {lab_pin.sym} 110 220 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 300 200 0 0 {name=V3P W=2 L=0.18 VM=55 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 300 200 0 0 {name=V3P W=2 L=0.18 VM=60 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 300 170 0 1 {name=l17 lab=gp}
 C {lab_pin.sym} 300 230 0 1 {name=l18 lab=w3}
 C {lab_pin.sym} 260 220 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 450 200 0 0 {name=V3N W=2 L=0.18 VM=55 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 450 200 0 0 {name=V3N W=2 L=0.18 VM=60 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 450 170 0 1 {name=l20 lab=gn}
 C {lab_pin.sym} 450 230 0 1 {name=l21 lab=w3}
 C {lab_pin.sym} 410 220 0 0 {name=l22 lab=vss}
