@@ -39,8 +39,10 @@ ivar var_n var_p dc 0 ac 1
 * on the extracted core, and ngspice's dynamic gmin stepping, which restarts
 * every node from 0 V, drove the varactor gate node xvar_gp to about 1e13 V,
 * where the kit varactor's cosh() is out of range and the run is void. With
-* gmin stepping off, source stepping finds the point; benches/powerup_op.sp
-* shows that it is the state a transient from power-up reaches.
+* gmin stepping off, source stepping finds the point at every corner of the
+* sign-off; benches/powerup_op.sp shows that it is the state a transient from
+* power-up reaches. At the crossing corner ff, passives high, -40 C, 1.62 V
+* source stepping still takes cosh() out of range (signoff/pending).
 .options klu gminsteps=0
 
 .control

@@ -317,7 +317,7 @@ drawn core does about each.
        2380 MHz; the schematic's wire estimate was about a tenth of what
        was drawn.
      - serious
-     - The MIM load is trimmed (16.0 um, then 11.65 um with the larger
+     - The MIM load is trimmed (16.0 um to 12.2 um, then 11.65 um with the larger
        varactor of J4), and the schematic's wire loads are set from the
        extraction, feed by feed.
      - Every row of signoff/ilirez.toml on the extraction; ``make
@@ -403,7 +403,7 @@ drawn core does about each.
        solution, and a w3 start of vdd for every code.
      - moderate
      - Benches give starts only, w3 right for each code; no bench element
-       ties a core net. benches/powerup_op.sp shows that each -40 C point
-       is the state a 3 ms power-up transient reaches, within 1 mV at every
-       node.
+       ties a core net. benches/powerup_op.sp compares each -40 C point
+       with the end of a 3 ms power-up transient, every node; at ff_hot it
+       agreed within 0.21 mV. Its tt and ss_cold runs are not made yet.
      - ``make once`` (powerup_op at tt, ss_cold and ff_hot).

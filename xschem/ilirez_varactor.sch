@@ -6,7 +6,7 @@ S {}
 E {}
 T {MIM-coupled MOS varactor} -160 -460 0 0 0.4 0.4 {}
 T {Fingers of 2/0.18 um: the best Q of the kit's varactor near its C-V step, about 13 at 2.44 GHz} -160 -420 0 0 0.25 0.25 {}
-T {Base: 228 fingers a side (19 by 12), sized so that fine-tune gain stays inside 30 to 90 MHz/V at ss_cold and ff_hot with the mismatch samples} -160 -400 0 0 0.25 0.25 {}
+T {Base: 228 fingers a side (19 by 12), grown from 176 to lift the lowest fine-tune gain over the mismatch samples at ss_cold above 30 MHz/V (30.5); sample 2 then reads 97 to 102 MHz/V at tt and ff_hot, over 90 (see doc/failures.rst)} -160 -400 0 0 0.25 0.25 {}
 T {b3 segment: 60 fingers a side (5 by 12); while b3 is clear its wells are parked at vdd, near its capacitance at 1.3 V} -160 -380 0 0 0.25 0.25 {}
 T {Coupling MIMs: four 17.5 um units a side (2.5 pF), about four times the mean varactor capacitance (0.5 to 0.7 pF a side)} -160 -360 0 0 0.25 0.25 {}
 T {Bottom plates face the tank, so their parasitic adds to the fixed tank capacitance only} -160 -340 0 0 0.25 0.25 {}
