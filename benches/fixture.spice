@@ -33,9 +33,18 @@ rb1 b1_drive b1 1k
 rb0 b0_drive b0 1k
 rtune tune_drive vtune 1k
 
-* Start the varactor nodes at their bias: gp and gn near vref, and w3 at
+* Start the varactor nodes at their bias: the section gates near vref, and w3 at
 * vtune for codes 8 to 15 (b3 high ties it to vtune) or at vdd below. From an
 * all-zero guess, Newton's first steps can take the kit varactor's cosh() out
 * of range.
-.nodeset v(xdut.xvar.gp)=1.1 v(xdut.xvar.gn)=1.1 v(xdut.vref)=1.1
+.nodeset v(xdut.xvar.gp_lo)=1.1 v(xdut.xvar.gn_lo)=1.1 v(xdut.xvar.gp_hi)=1.1 v(xdut.xvar.gn_hi)=1.1
+.nodeset v(xdut.vref)=1.1
 .nodeset v(xdut.xvar.w3)={code >= 8 ? tune : vdd}
+* Start the bias chain near its operating point too: the diode (ibias and the
+* gate line ng), the PMOS mirror (pbias), RREF (vrr) with the follower's
+* filtered gate (vrf), and the buffer mirror (nb). At -40 C on the ff models,
+* with every one of these nodes in weak inversion at the start, source stepping
+* took vref to kilovolts, and the varactor gates with it, out of the range of
+* the kit varactor's cosh(); started here, every code converges.
+.nodeset v(ibias)=0.7 v(xdut.xtail.ng)=0.7 v(xdut.xtail.pbias)={vdd-0.77}
+.nodeset v(xdut.xtail.vrr)=0.52 v(xdut.xtail.vrf)=0.52 v(xdut.xtail.nb)=0.73

@@ -31,7 +31,8 @@ vvar_cm var_cm 0 1.3
 rvar_p var_p var_cm 1meg
 rvar_n var_n var_cm 1meg
 ivar var_n var_p dc 0 ac 1
-.nodeset v(xvaractor.gp)=1.1 v(xvaractor.gn)=1.1 v(xvaractor.w3)={tune_probe}
+.nodeset v(xvaractor.gp_lo)=1.1 v(xvaractor.gn_lo)=1.1 v(xvaractor.gp_hi)=1.1 v(xvaractor.gn_hi)=1.1
+.nodeset v(xvaractor.w3)={tune_probe}
 
 * KLU, since this deck runs no .noise; the sparse solver found the AC matrix
 * of one mismatch sample singular.

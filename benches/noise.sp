@@ -12,6 +12,13 @@ vshort tank_p short_mid 0
 rshort short_mid tank_n {r_shunt} noisy=0
 hsense short_out 0 vshort 1
 
+* Mean of the four varactor section gates. A section moves a quarter of the
+* tuning capacitance against its gate as the whole varactor does against
+* vtune, so the frequency noise from the gates is the tuning gain times the
+* noise of this mean, whatever the correlation of the gates (their own
+* resistors, or vref that they share). The source only senses.
+egates gate_mean 0 vol='(v(xdut.xvar.gp_lo)+v(xdut.xvar.gp_hi)+v(xdut.xvar.gn_lo)+v(xdut.xvar.gn_hi))/4'
+
 ven en_drive 0 {vdd}
 
 * probe current, and a 1 ns pulse that starts the oscillation. A noise
@@ -202,9 +209,9 @@ foreach code 0 8 15
   set q = $&q
   destroy all
 
-  * varactor gate noise at 1 MHz offset
+  * varactor gate noise at 1 MHz offset, of the mean of the section gates
   reset
-  noise v(xdut.xvar.gp) iprobe lin 1 1e6 1e6
+  noise v(gate_mean) iprobe lin 1 1e6 1e6
   let svn = onoise_spectrum^2
   set svn = $&svn
   destroy all

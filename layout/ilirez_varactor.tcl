@@ -29,7 +29,9 @@ proc varactor_array {cell fingers rows} {
 }
 
 # Array sizes: vb fingers, v3 fingers and rows (19 x 12 and 5 x 12 stripes a
-# side), and the leaf height that follows from the rows
+# side), and the leaf height that follows from the rows. The rows form two
+# sections, 0 to 5 and 6 to 11, each with its own gate net, pair of coupling
+# MIMs and bias resistor.
 proc varactor_size {} {
     return {19 5 12}
 }
@@ -63,6 +65,8 @@ proc draw_varactor {} {
     set vb_x [expr {-20.65 + ($vb_fingers - 1) / 2.0 * $pitch_x}]
     set v3_x -26.89
     set gp_col {-31.2 -30.2}
+    set gh_col {-30.9 -30.5}
+    set split [expr {$rows / 2}]
     set w3_col {-23.3 -22.5}
     set vb_end [expr {$vb_x + ($vb_fingers - 1) / 2.0 * $pitch_x}]
     set vt_col [list [expr {$vb_end + 1.45}] [expr {$vb_end + 2.25}]]
@@ -85,8 +89,13 @@ proc draw_varactor {} {
     lassign $mim_y y2 y1
     varactor_twin metal3 [expr {$xa + 8.9}] [expr {$y2 - 9.68}] [expr {$xb - 8.9}] [expr {$y1 + 9.68}]
     varactor_twin metal3 [expr {$xa - 8.95}] [expr {$y2 + 9.6}] [expr {$xb + 8.95}] [expr {$y1 - 9.6}]
-    varactor_twin metal4 [expr {$xa + 8.5}] [expr {$y2 - 7.825}] [expr {$xb - 8.5}] [expr {$y1 + 7.825}]
-    varactor_twin metal4 [expr {$xa - 8.555}] [expr {$y2 + 9.2}] [expr {$xb + 8.555}] [expr {$y1 - 9.2}]
+    # (each row of MIMs keeps its top plates to its own section: the lower
+    # plates end 9.285 um above their centre and the upper ones start 9.285 um
+    # below theirs)
+    set cut_lo [expr {$y2 + 9.285}]
+    set cut_hi [expr {$y1 - 9.285}]
+    varactor_twin metal4 [expr {$xa + 8.5}] [expr {$y2 - 7.825}] [expr {$xb - 8.5}] $cut_lo
+    varactor_twin metal4 [expr {$xa + 8.5}] $cut_hi [expr {$xb - 8.5}] [expr {$y1 + 7.825}]
 
     # put the tank pads over the upper bottom-plate straps
     set pad_y [expr {$top - 3.2}]
@@ -113,9 +122,18 @@ proc draw_varactor {} {
     set first [lindex $row_y 0]
     set last [lindex $row_y end]
     set lines [list [list [expr {$first - 1.275}] [expr {$first - 1.435}] [expr {$first - 1.115}]]]
+    set index 1
     foreach lower [lrange $row_y 0 end-1] upper [lrange $row_y 1 end] {
         set mid [expr {($lower + $upper) / 2.0}]
-        lappend lines [list $mid [expr {$mid - 0.385}] [expr {$mid + 0.385}]]
+        if {$index == $split} {
+            # the rows either side of the section boundary keep their
+            # contacts on met1 islands of their own, and take their gates
+            # from the far ends
+            set boundary $mid
+        } else {
+            lappend lines [list $mid [expr {$mid - 0.385}] [expr {$mid + 0.385}]]
+        }
+        incr index
     }
     lappend lines [list [expr {$last + 1.275}] [expr {$last + 1.115}] [expr {$last + 1.435}]]
     set fingers {}
@@ -135,6 +153,10 @@ proc draw_varactor {} {
         }
         varactor_twin metal3 $gx1 [expr {$y - 0.25}] [expr {$vb_last + 0.25}] [expr {$y + 0.25}]
         varactor_twin via3 [expr {$gx1 + 0.05}] [expr {$y - 0.2}] [expr {$gx2 - 0.05}] [expr {$y + 0.2}]
+    }
+    foreach x $fingers {
+        varactor_twin metal1 [expr {$x - 0.2}] [expr {$boundary - 0.385}] [expr {$x + 0.2}] [expr {$boundary - 0.155}]
+        varactor_twin metal1 [expr {$x - 0.2}] [expr {$boundary + 0.155}] [expr {$x + 0.2}] [expr {$boundary + 0.385}]
     }
 
     # strap every row of well contacts on met1
@@ -161,11 +183,21 @@ proc draw_varactor {} {
         varactor_twin via2 [expr {$cx1 + 0.1}] [expr {$col_y1 - 1.3}] [expr {$cx2 - 0.1}] [expr {$col_y1 - 0.5}]
     }
 
-    # tie the gate lines to the MIM top plates
-    varactor_twin metal4 [expr {$xb + 8.5}] [expr {$y2 - 7.825}] $gx2 [expr {$y1 + 7.825}]
+    # tie the gate lines to the MIM top plates, a plate for each section
+    set lower_y [lindex $lines [expr {$split - 1}] 0]
+    set upper_y [lindex $lines $split 0]
+    if {$lower_y + 0.3 > $cut_lo || $upper_y - 0.3 < $cut_hi} {
+        error "gate lines at $lower_y and $upper_y um do not fall on their sections' plates (ending at $cut_lo and starting at $cut_hi um)"
+    }
+    varactor_twin metal4 [expr {$xb + 8.5}] [expr {$y2 - 7.825}] $gx2 $cut_lo
+    varactor_twin metal4 [expr {$xb + 8.5}] $cut_hi $gx2 [expr {$y1 + 7.825}]
     set y [lindex $lines 0 0]
-    pin gp metal3 $gx1 [expr {$y - 0.25}] $gx2 [expr {$y + 0.25}]
-    pin gn metal3 [expr {-$gx2}] [expr {$y - 0.25}] [expr {-$gx1}] [expr {$y + 0.25}]
+    pin gp_lo metal3 $gx1 [expr {$y - 0.25}] $gx2 [expr {$y + 0.25}]
+    pin gn_lo metal3 [expr {-$gx2}] [expr {$y - 0.25}] [expr {-$gx1}] [expr {$y + 0.25}]
+    set y [lindex $lines $split 0]
+    lassign $gh_col hx1 hx2
+    pin gp_hi metal3 $gx1 [expr {$y - 0.25}] $gx2 [expr {$y + 0.25}]
+    pin gn_hi metal3 [expr {-$gx2}] [expr {$y - 0.25}] [expr {-$gx1}] [expr {$y + 0.25}]
     pin w3 metal2 $wx1 $col_y1 $wx2 $col_y2
 
     # tie the array guard rings to vss
@@ -180,7 +212,8 @@ proc draw_varactor {} {
     pin vss metal2 -70 [expr {$top - 1.6}] 70 $top 7
     pin vdd metal2 -70 [expr {$top - 3.6}] 70 [expr {$top - 2.0}] 6
 
-    # lay the bias resistors under the arrays, gp end under the gp strap
+    # lay the lower section's bias resistors under the arrays, gp end under
+    # the gp strap
     set rb_x -25.0
     set rb_y 8.0
     place ilirez_varactor_rb xrbp $rb_x $rb_y 90
@@ -192,6 +225,21 @@ proc draw_varactor {} {
     varactor_twin via1 [expr {$gx1 + 0.1}] [expr {$rb_y - 0.17}] [expr {$gx2 - 0.1}] [expr {$rb_y + 0.17}]
     varactor_twin via2 [expr {$gx1 + 0.1}] [expr {$rb_y - 0.15}] [expr {$gx2 - 0.1}] [expr {$rb_y + 0.4}]
     varactor_mcon [expr {$rb_x - 1.0}] [expr {$rb_y - 0.825}] [expr {$rb_x + 1.0}] [expr {$rb_y - 0.655}]
+
+    # the upper section's resistor lies above, its gp end rising on met2
+    # under the gp strap to the upper section's first gate line (met3 would
+    # come too near the MIMs, capm.11), and its guard ring joined to the
+    # lower one on li
+    set rh_y 11.5
+    place ilirez_varactor_rb xrbph $rb_x $rh_y 90
+    place ilirez_varactor_rb xrbnh [expr {-$rb_x}] $rh_y 90
+    varactor_twin metal1 [expr {$rb_x - 7.05}] [expr {$rh_y - 0.2}] [expr {$rb_x - 4.945}] [expr {$rh_y + 0.2}]
+    varactor_twin metal1 [expr {$rb_x + 4.945}] [expr {$rh_y - 0.2}] [expr {$rb_x + 7.05}] [expr {$rh_y + 0.2}]
+    set hx [expr {($hx1 + $hx2) / 2.0}]
+    varactor_twin metal2 $hx1 [expr {$rh_y - 0.25}] $hx2 [expr {$upper_y + 0.25}]
+    varactor_twin via1 [expr {$hx - 0.13}] [expr {$rh_y - 0.13}] [expr {$hx + 0.13}] [expr {$rh_y + 0.13}]
+    varactor_twin via2 [expr {$hx - 0.14}] [expr {$upper_y - 0.14}] [expr {$hx + 0.14}] [expr {$upper_y + 0.14}]
+    varactor_twin locali [expr {$rb_x - 0.3}] [expr {$rb_y + 0.655}] [expr {$rb_x + 0.3}] [expr {$rh_y - 0.655}]
 
     # draw the bottom met2 tracks
     set track(vref) 2.1
@@ -217,7 +265,7 @@ proc draw_varactor {} {
     }
 
     # connect the resistor vref ends and guard rings
-    varactor_twin metal1 [expr {$stub - 0.2}] [expr {$track(vref) - 0.25}] [expr {$stub + 0.2}] [expr {$rb_y + 0.2}]
+    varactor_twin metal1 [expr {$stub - 0.2}] [expr {$track(vref) - 0.25}] [expr {$stub + 0.2}] [expr {$rh_y + 0.2}]
     varactor_twin via1 [expr {$stub - 0.18}] [expr {$track(vref) - 0.18}] [expr {$stub + 0.18}] [expr {$track(vref) + 0.18}]
     varactor_twin metal1 [expr {$rb_x - 0.3}] [expr {$track(vss) - 0.25}] [expr {$rb_x + 0.3}] [expr {$rb_y - 0.6}]
     varactor_twin via1 [expr {$rb_x - 0.25}] [expr {$track(vss) - 0.18}] [expr {$rb_x + 0.25}] [expr {$track(vss) + 0.18}]

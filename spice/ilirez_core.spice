@@ -27,8 +27,9 @@ rwire_on tank_n tn_buf sky130_fd_pr__res_generic_m5 w=2 l=2
 rwire_tail tail_pair tail sky130_fd_pr__res_generic_m4 w=6.3 l=341.17
 
 * Wire capacitance of the drawn core, in fF, rounded from its extraction
-* (build/extracted_own/ilirez_core.spice of the 228-stripe varactor and
-* 11.65 um MIM load, summed over each net's coupling capacitors): each tank feed's part to the substrate and the other nets is
+* (build/extracted_own/ilirez_core.spice of the 228-stripe varactor in two
+* sections and the 11.65 um MIM load, summed over each net's coupling
+* capacitors): each tank feed's part to the substrate and the other nets is
 * put to vss, its part to the other tank side across the pair. Together they
 * add 0.45 pF across the tank. For the schematic only: the drawn core's LVS
 * netlist and extraction leave these lines out.
@@ -52,7 +53,7 @@ cwire_on out_n vss 31f
 cwire_tail tail vss 90f
 cwire_tailp tail_pair vss 244f
 cwire_btail btail vss 173f
-cwire_vref vref vss 181f
+cwire_vref vref vss 183f
 cwire_ibias ibias vss 77f
 
 .ends ilirez_core
