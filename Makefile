@@ -124,14 +124,17 @@ crossings: all
 # Once-only checks outside CI. The tail-current check runs a copy of the core
 # in which a 0 V source takes the place of rwire_tail, with a copy of the
 # fixture around it. Both copies are made here from the current files, so
-# they follow the core as it changes.
+# they follow the core as it changes. The copies are schematics: they include
+# the leaf netlists, because the sign-off's library holds the drawn core
+# alone.
 SENSE := build/once/ilirez_core_sense.spice build/once/fixture_sense.spice
 
-build/once/ilirez_core_sense.spice: spice/ilirez_core.spice
+build/once/ilirez_core_sense.spice: spice/ilirez_core.spice $(NETLISTS)
 	@mkdir -p build/once
+	{ for cell in $(CELLS); do echo ".include ../xschem/$$cell.spice"; done; \
 	sed -e 's/^\.subckt ilirez_core /.subckt ilirez_core_sense /' \
 	    -e 's/^\.ends ilirez_core$$/.ends ilirez_core_sense/' \
-	    -e 's/^rwire_tail tail_pair tail .*/vsense_tail tail_pair tail 0\nhsense_tail tail_current vss vsense_tail 1/' $< > $@
+	    -e 's/^rwire_tail tail_pair tail .*/vsense_tail tail_pair tail 0\nhsense_tail tail_current vss vsense_tail 1/' $<; } > $@
 	@grep -q '^\.subckt ilirez_core_sense ' $@ && grep -q '^vsense_tail ' $@ || \
 	    { echo "$< has no ilirez_core subcircuit with a 'rwire_tail tail_pair tail' line"; rm -f $@; exit 1; }
 
@@ -143,6 +146,27 @@ build/once/fixture_sense.spice: benches/fixture.spice
 	@grep -q '^\.include ilirez_core_sense\.spice' $@ && grep -q '^xdut .* ilirez_core_sense$$' $@ || \
 	    { echo "$< has no core include or xdut line to redirect"; rm -f $@; exit 1; }
 
+# The tail strap check runs a copy of the core with an inductor lstrap in
+# series with rwire_tail, and a copy of the fixture around it.
+STRAP := build/once/ilirez_core_strap.spice build/once/fixture_strap.spice
+
+build/once/ilirez_core_strap.spice: spice/ilirez_core.spice $(NETLISTS)
+	@mkdir -p build/once
+	{ for cell in $(CELLS); do echo ".include ../xschem/$$cell.spice"; done; \
+	sed -e 's/^\.subckt ilirez_core /.subckt ilirez_core_strap /' \
+	    -e 's/^\.ends ilirez_core$$/.ends ilirez_core_strap/' \
+	    -e 's/^rwire_tail tail_pair tail \(.*\)/rwire_tail tail_pair tail_l \1\nlstrap tail_l tail {lstrap}/' $<; } > $@
+	@grep -q '^\.subckt ilirez_core_strap ' $@ && grep -q '^lstrap ' $@ || \
+	    { echo "$< has no ilirez_core subcircuit with a 'rwire_tail tail_pair tail' line"; rm -f $@; exit 1; }
+
+build/once/fixture_strap.spice: benches/fixture.spice
+	@mkdir -p build/once
+	sed -e 's#^\.include \.\./spice/ilirez_core\.spice#.include ilirez_core_strap.spice\n.param lstrap=1e-15#' \
+	    -e 's#^\.include \.\./#.include ../../#' \
+	    -e 's/^\(xdut .*\) ilirez_core$$/\1 ilirez_core_strap/' $< > $@
+	@grep -q '^\.include ilirez_core_strap\.spice' $@ && grep -q '^xdut .* ilirez_core_strap$$' $@ || \
+	    { echo "$< has no core include or xdut line to redirect"; rm -f $@; exit 1; }
+
 # The pair with the gate resistance of its drawn fingers, each contacted at both
 # ends, at the high resistor corner with 10% added for 85 C (doc/layout.rst)
 build/once/ilirez_pair_gate.spice: build/xschem/ilirez_pair.spice
@@ -150,8 +174,13 @@ build/once/ilirez_pair_gate.spice: build/xschem/ilirez_pair.spice
 	awk '/^XM[PN][12] / { gate = "g_" tolower(substr($$1, 2)); print "r" gate, $$3, gate, ($$1 ~ /^XMP/ ? "4.6" : "3.4"); $$3 = gate } { print }' $< > $@
 	@test $$(grep -c '^rg_m' $@) -eq 4 || { echo "$< has no XMP1, XMP2, XMN1 and XMN2 to give gate resistors"; rm -f $@; exit 1; }
 
-once: all $(SENSE) build/once/ilirez_pair_gate.spice
-	signoff sim benches/once.toml tail_sense pushing_fm settling --corner tt --samples 0
+# The last line runs the tuning bench on the schematic, where each varactor
+# section is one instance with VM, at the sign-off's seeds: the fine-tune
+# gain's spread without the extraction's m form, in which a section's stripes
+# share one mismatch draw. It is for information beside the mismatch rows.
+once: all $(SENSE) $(STRAP) build/once/ilirez_pair_gate.spice
+	signoff sim benches/once.toml tail_sense pushing_fm settling strap_2f0 --corner tt --samples 0
 	signoff sim benches/once.toml negres_probe --corner tt --samples 0 --schematic
 	signoff sim benches/gate_resistance.toml negres --corner ss_cold --samples 0
 	signoff sim benches/once.toml powerup_op --corner tt,ss_cold,ff_hot --samples 0
+	signoff sim signoff/ilirez.toml tuning --corner tt --schematic --out build/once/tuning_schematic

@@ -259,10 +259,26 @@ about a millisecond, and compares all 357 node voltages with the operating
 point. At ff_hot, -40 C, 1.62 V and 1.98 V the largest difference is
 0.21 mV, at the tail node td (``signoff sim benches/once.toml powerup_op
 --corner ff_hot --samples 0``). The core's -40 C negres runs now take about
-20 s each instead of up to 41 minutes. Not yet fixed at every crossing
-corner: in ``make crossings`` of 2026-12-24 the run at ff, passives high,
--40 C, 1.62 V still printed "out of range for cosh" during source stepping
-and gave no value.
+20 s each instead of up to 41 minutes.
+
+That was not enough at the crossing corner ff, passives high, -40 C: in
+``make crossings`` of 2026-12-24 the run at 1.62 V still printed "out of
+range for cosh" during source stepping, and once the varactor was split into
+sections (below) source stepping failed at both supplies and ngspice fell
+back to its transient operating point, which had not finished after
+15 minutes and, tried with a short run, left vref at 0.30 V. A copy of the
+run that printed the failing iterate showed vref at 4210 V: the bias chain
+(the reference diode and the tail's gate line ng, the PMOS mirror pbias, RREF
+vrr and the follower's filtered gate vrf) starts in weak inversion at
+-40 C on the ff models, its nodes see little more than gmin while source
+stepping starts, and vref, which feeds the varactor gates through their bias
+resistors, runs away. Fix: the fixture starts those nodes near their
+operating point too (ibias and ng at 0.7 V, pbias at vdd - 0.77 V, vrr and
+vrf at 0.52 V, nb at 0.73 V). With that start, negres at the three crossing corners gave a value at every
+code, temperature and supply (192 values; ``signoff sim
+benches/crossings.toml negres``, 2026-12-24, on the build with two sections
+of 2 um stripes). Starts on the bank's bias nodes as well made it worse: the same
+copy then failed at code 0 too.
 
 Varactor stripes made the extracted VCO 200 times slower
 --------------------------------------------------------

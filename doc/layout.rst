@@ -32,7 +32,7 @@ From the top edge down:
      - Size (um)
      - Contents
    * - attach
-     - 38 x 16
+     - 30 x 13
      - The two load MIMs side by side, the left one with its top plate on
        tank_p, the right one mirrored with its top plate on tank_n, so each
        tank node has one top and one bottom plate. Below them the met5
@@ -50,12 +50,17 @@ From the top edge down:
        is contacted at both ends and both gate straps of every group reach
        the gate net on metal. Shorted dummies end each row.
    * - varactor
-     - 140 x 57
-     - Four coupling MIMs a side in a 2 by 2 block at the outer edge
-       (top plate on gp or gn), the base varactor (176 stripes a side) and
-       the b3 segment (55) toward the centre on one shared well, gate lines
-       on met3, bias resistors under the arrays, the b3 switch on the
-       centre line.
+     - 140 x 60
+     - Four coupling MIMs a side in a 2 by 2 block at the outer edge, the
+       base varactor (108 stripes of 4 by 0.18 um a side, 18 by 6) and the
+       b3 segment (30, 5 by 6) toward the centre on one shared well, gate
+       lines on met3, two bias resistors a side under the arrays, the b3
+       switch on the centre line. The rows form two sections a side, rows
+       0 to 2 with the lower pair of MIMs and rows 3 to 5 with the upper
+       pair, each with its own gate net (gp_lo, gp_hi, gn_lo, gn_hi) and
+       bias resistor. The rows either side of the section boundary take
+       their gates from their far ends only; the upper resistor reaches its
+       section on met2 under the lower section's gate strap.
    * - bank
      - 76 x 162
      - 15 identical units stacked at a 9.6 um pitch, each a P MIM left, an
@@ -110,8 +115,8 @@ met5, because the netlist has no resistor there.
    * - bank (rwire_bp, rwire_bn)
      - res_generic_m5
      - 10
-     - 120.2
-     - 0.35
+     - 123.3
+     - 0.36
      - 10
    * - buffer (rwire_op, rwire_on)
      - res_generic_m5
@@ -122,7 +127,7 @@ met5, because the netlist has no resistor there.
    * - tail strap (rwire_tail)
      - res_generic_m4
      - 6.3
-     - 338.1
+     - 341.2
      - 2.5
      - 
 
@@ -186,9 +191,13 @@ threshold), and ``layout/merge.tcl`` merges the parallel fingers of each MOS
 into one instance with w summed, nf the finger count and the junction areas
 and perimeters summed. That is the form of the schematic, so the kit's
 mismatch, which scales with an instance's whole width, draws the same
-spread. Varactor stripes stay one instance each, as drawn, because LVS
-multiplies only by m and the kit's varactor model with its width summed is
-another model. The result is 69 MOS, 462 varactor stripes and the passives.
+spread. Parallel varactor stripes (same gate, well and substrate nets) become
+one kit instance with m equal to their count, because LVS multiplies only by
+m and the kit's varactor model with its width summed is another model. m
+copies give the capacitance and Q of the separate stripes but share one
+mismatch draw, so each section of the varactor moves whole from sample to
+sample. The result is 69 MOS, 8 varactor instances (276 stripes) and the
+passives.
 signoff checks that this netlist matches the schematic and holds at least
 half of its own extraction's capacitance (``pex``).
 
@@ -199,7 +208,8 @@ in halves onto the resistor's two ends, which puts about 36 fF back on
 each tank node and 43 fF on each end of the tail strap.
 
 Extracted wiring capacitance of the main nets, from the project's
-extraction, in fF (totals of every coupling to the net):
+extraction of the present core (``make extract`` of 2026-12-24), in fF
+(totals of every coupling to the net):
 
 .. list-table::
    :header-rows: 1
@@ -208,20 +218,23 @@ extraction, in fF (totals of every coupling to the net):
      - P side
      - N side
    * - tank (attach plates, MIM load wiring, feed halves)
-     - 136.2
-     - 134.4
+     - 113.7
+     - 112.2
    * - pair drains (tp_pair, tn_pair)
-     - 222.2
-     - 220.8
+     - 328.0
+     - 326.7
    * - varactor feed end (tp_var, tn_var)
-     - 43.1
-     - 43.6
+     - 157.4
+     - 157.9
    * - bank feed end (tp_bank, tn_bank)
-     - 148.4
-     - 147.7
-   * - varactor gates (xvar_gp, xvar_gn)
-     - 91.4
-     - 91.6
+     - 148.0
+     - 147.2
+   * - varactor gates, lower section (xvar_gp_lo, xvar_gn_lo)
+     - 98.1
+     - 98.2
+   * - varactor gates, upper section (xvar_gp_hi, xvar_gn_hi)
+     - 99.7
+     - 99.8
 
 The extraction holds no inductance. The feeds' partial inductance, from
 0.2 l (ln(2 l / (w + t)) + 0.5) nH with l and w in mm, is about 0.01 nH for
@@ -231,17 +244,27 @@ makes that capacitance look about 1.7% larger, which lowers the frequency
 at code 15 by about 3 MHz and at code 8 by about 1 MHz. This is not in any
 simulated figure.
 
+The tail strap, 341 um of 6.3 um met4 (t = 0.845 um), has about 0.35 nH by
+the same formula. ``strap_2f0`` of ``make once`` puts that inductance in
+series with the strap on the schematic (with the extracted wire loads) and
+reads the impedance that the pair's common-source node sees at twice the
+oscillation frequency, 4.83 GHz, from the balanced point at tt, code 8: in
+its run of 2026-12-24 it read 9.87 ohm at -56.7 degrees with the inductance
+against 12.38 ohm at -61.0 degrees without it. The strap lowers that
+impedance by about a fifth and stays far from resonance there, so the
+second-harmonic current the tail carries changes little.
+
 Checks
 ------
 
 ``signoff run signoff/ilirez_core.toml`` runs the kit's KLayout DRC deck,
 Magic's full rules, LVS with netgen, the extraction check and the
 startup_gm row on the project's extraction. The KLayout deck finds no
-error. Magic's full rules find 462 licon.16 markers, one on every varactor
+error. Magic's full rules find 276 licon.16 markers, one on every varactor
 stripe's gate, and nothing else. The kit generator's own default
 cap_var_lvt, drawn alone, gets the same marker in this Magic version, so the
 item stays open in signoff/pending as a tool row while the KLayout deck
-stands in. LVS matches 208 devices and the 13 ports. The planted layout
+stands in. LVS matches 214 devices and the 13 ports. The planted layout
 fault ``tests/faults/mimload_reversed.patch`` lands the right load MIM with
 its plates reversed, so that both MIMs have their top plate on tank_p; LVS
 fails on it.

@@ -137,9 +137,10 @@ proc draw_core {} {
     start_cell ilirez_core
 
     # stack the rows from the bottom edge up (instance, cell, bottom, height).
-    # Magic's full-rule DRC adds false licon.16 markers on a varactor row at
-    # some heights (42 more at 434 um), so check their count whenever the
-    # varactor moves.
+    # Magic's full-rule DRC puts a false licon.16 marker on every varactor
+    # stripe's gate (one a stripe, 276 now); at some heights of the varactor
+    # row it has added more, so check that the count equals the stripe count
+    # whenever the varactor moves.
     set var_h [varactor_height]
     set rows [list \
         xtail    ilirez_tail      9.9  130.42 \

@@ -3,7 +3,7 @@
 # Plate side in um. It trims the tank's fixed capacitance and must match
 # xschem/ilirez_mimload.sch.
 proc mimload_side {} {
-    return 11.65
+    return 12.25
 }
 
 # MIM load: two caps side by side, the left one with its top plate on tank_p,

@@ -19,34 +19,41 @@ proc varactor_track {y x1 x2} {
 }
 
 # Varactor arrays are drawn by the kit generator with one shared well
-# (dev_sub_dist 0), which packs fingers at 0.86 um and rows at 3.09 um.
+# (dev_sub_dist 0), which packs fingers at 0.86 um and rows at the stripe
+# width plus 1.09 um.
 # The wider well surround and guard ring keep the well 0.15 um beyond the
 # gate contacts (varac.5), which the default geometry misses. The gate
 # shield is left off because met1 over the gates adds fixed capacitance.
-proc varactor_array {cell fingers rows} {
-    device $cell sky130_fd_pr__cap_var_lvt [list w 2 l 0.18 nf $fingers m $rows \
+proc varactor_array {cell width fingers rows} {
+    device $cell sky130_fd_pr__cap_var_lvt [list w $width l 0.18 nf $fingers m $rows \
         dev_sub_dist 0 sub_surround 0.32 set_x_to_guard 0.6 set_y_to_guard 0.6 gshield 0]
 }
 
-# Array sizes: vb fingers, v3 fingers and rows (19 x 12 and 5 x 12 stripes a
-# side), and the leaf height that follows from the rows. The rows form two
-# sections, 0 to 5 and 6 to 11, each with its own gate net, pair of coupling
+# Array sizes: vb fingers, v3 fingers, rows and the stripe width in um
+# (18 x 6 and 5 x 6 stripes of 4 by 0.18 um a side). The rows form two
+# sections, 0 to 2 and 3 to 5, each with its own gate net, pair of coupling
 # MIMs and bias resistor.
 proc varactor_size {} {
-    return {19 5 12}
+    return {18 5 6 4}
 }
 
+# The leaf keeps the height that the twelve rows of 2 um stripes had, so
+# that the core above it does not move; the rows must fit under it.
 proc varactor_height {} {
-    lassign [varactor_size] vb_fingers v3_fingers rows
-    return [expr {18.55 + ($rows - 1) * 3.09 + 7.05}]
+    lassign [varactor_size] vb_fingers v3_fingers rows width
+    set need [expr {17.55 + $width + ($rows - 1) * ($width + 1.09) + 6.05}]
+    if {$need > 59.59} {
+        error "$rows rows of $width um stripes need a leaf $need um tall, over 59.59 um"
+    }
+    return 59.59
 }
 
 proc draw_varactor {} {
     start_cell ilirez_varactor
     device ilirez_varactor_cc sky130_fd_pr__cap_mim_m3_1 {w 17.5 l 17.5}
-    lassign [varactor_size] vb_fingers v3_fingers rows
-    varactor_array ilirez_varactor_vb $vb_fingers $rows
-    varactor_array ilirez_varactor_v3 $v3_fingers $rows
+    lassign [varactor_size] vb_fingers v3_fingers rows width
+    varactor_array ilirez_varactor_vb $width $vb_fingers $rows
+    varactor_array ilirez_varactor_v3 $width $v3_fingers $rows
     device ilirez_varactor_rb sky130_fd_pr__res_high_po_0p35 {w 0.35 l 10}
     set gate {topc 1 botc 0}
     device ilirez_varactor_mni sky130_fd_pr__nfet_01v8 [list w 0.5 l 0.15 {*}$gate]
@@ -59,8 +66,10 @@ proc draw_varactor {} {
     # the arrays keep their lowest row and left edge as they grow: rows add
     # on top, and vb fingers toward the centre line
     set pitch_x 0.86
-    set pitch_y 3.09
-    set yc [expr {18.55 + ($rows - 1) / 2.0 * $pitch_y}]
+    set pitch_y [expr {$width + 1.09}]
+    # gate contacts lie 0.275 um beyond each end of a stripe, 0.32 um tall
+    set reach [expr {$width / 2.0 + 0.275}]
+    set yc [expr {17.55 + $width / 2.0 + ($rows - 1) / 2.0 * $pitch_y}]
     set top [varactor_height]
     set vb_x [expr {-20.65 + ($vb_fingers - 1) / 2.0 * $pitch_x}]
     set v3_x -26.89
@@ -121,7 +130,7 @@ proc draw_varactor {} {
     # stack vias on every gate contact pair and run met3 lines to gp
     set first [lindex $row_y 0]
     set last [lindex $row_y end]
-    set lines [list [list [expr {$first - 1.275}] [expr {$first - 1.435}] [expr {$first - 1.115}]]]
+    set lines [list [list [expr {$first - $reach}] [expr {$first - $reach - 0.16}] [expr {$first - $reach + 0.16}]]]
     set index 1
     foreach lower [lrange $row_y 0 end-1] upper [lrange $row_y 1 end] {
         set mid [expr {($lower + $upper) / 2.0}]
@@ -135,7 +144,7 @@ proc draw_varactor {} {
         }
         incr index
     }
-    lappend lines [list [expr {$last + 1.275}] [expr {$last + 1.115}] [expr {$last + 1.435}]]
+    lappend lines [list [expr {$last + $reach}] [expr {$last + $reach - 0.16}] [expr {$last + $reach + 0.16}]]
     set fingers {}
     foreach start [list $v3_first $vb_first] count [list $v3_fingers $vb_fingers] {
         for {set finger 0} {$finger < $count} {incr finger} {
@@ -174,8 +183,8 @@ proc draw_varactor {} {
     }
 
     # collect the wells on met2 (under the gate lines) and drop on met3
-    set col_y1 [expr {$first - 1.49}]
-    set col_y2 [expr {$last + 1.49}]
+    set col_y1 [expr {$first - $reach - 0.215}]
+    set col_y2 [expr {$last + $reach + 0.215}]
     foreach col [list $w3_col $vt_col] {
         lassign $col cx1 cx2
         varactor_twin metal2 $cx1 [expr {$col_y1 - 1.4}] $cx2 $col_y2
@@ -201,7 +210,7 @@ proc draw_varactor {} {
     pin w3 metal2 $wx1 $col_y1 $wx2 $col_y2
 
     # tie the array guard rings to vss
-    set ring_y [expr {$yc + ($rows - 1) / 2.0 * $pitch_y + 2.125}]
+    set ring_y [expr {$yc + ($rows - 1) / 2.0 * $pitch_y + $width / 2.0 + 1.125}]
     foreach x [list $vb_x $v3_x] {
         varactor_mcon [expr {$x - 0.6}] [expr {$ring_y - 0.17}] [expr {$x + 0.6}] $ring_y
         varactor_twin metal1 [expr {$x - 0.3}] [expr {$ring_y - 0.23}] [expr {$x + 0.3}] [expr {$top - 0.1}]

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {MIM-coupled MOS varactor} -160 -460 0 0 0.4 0.4 {}
-T {Fingers of 2/0.18 um: the best Q of the kit's varactor near its C-V step, about 13 at 2.44 GHz} -160 -420 0 0 0.25 0.25 {}
-T {Base: 228 fingers a side (19 by 12) in two sections of 114 (rows 0 to 5 and 6 to 11), each with its own gate net, coupling MIMs and bias resistor; grown from 176 to lift the lowest fine-tune gain over the mismatch samples (see doc/failures.rst)} -160 -400 0 0 0.25 0.25 {}
-T {b3 segment: 60 fingers a side (5 by 12), 30 in each section; while b3 is clear its wells are parked at vdd, near its capacitance at 1.3 V} -160 -380 0 0 0.25 0.25 {}
+T {Stripes of 4/0.18 um: Q near 12 at 2.4 GHz at the C-V step (15 with 2 um), and a mismatch draw a third smaller than that of a 2 um stripe, which the extraction's m form gives a whole section} -160 -420 0 0 0.25 0.25 {}
+T {Base: 108 stripes a side (18 by 6) in two sections of 54 (rows 0 to 2 and 3 to 5), each with its own gate net, coupling MIMs and bias resistor, so that the sections draw their mismatch apart (see doc/failures.rst)} -160 -400 0 0 0.25 0.25 {}
+T {b3 segment: 30 stripes a side (5 by 6), 15 in each section; while b3 is clear its wells are parked at vdd, near its capacitance at 1.3 V} -160 -380 0 0 0.25 0.25 {}
 T {Coupling MIMs: four 17.5 um units a side (2.5 pF), two a section, about four times the mean varactor capacitance (0.5 to 0.7 pF a side)} -160 -360 0 0 0.25 0.25 {}
 T {Bottom plates face the tank, so their parasitic adds to the fixed tank capacitance only} -160 -340 0 0 0.25 0.25 {}
 T {The kit symbol writes both VM and m, which squares the finger count in ngspice, so VM alone is written here} -160 -300 0 0 0.25 0.25 {}
@@ -26,19 +26,19 @@ C {sky130_fd_pr/res_high_po.sym} 450 0 0 0 {name=RBNL W=0.35 L=10 model=res_high
 C {lab_pin.sym} 450 -30 0 1 {name=l8 lab=gn_lo}
 C {lab_pin.sym} 450 30 0 1 {name=l9 lab=vref}
 C {lab_pin.sym} 430 0 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 0 200 0 0 {name=VBPL W=2 L=0.18 VM=114 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 0 200 0 0 {name=VBPL W=4 L=0.18 VM=54 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 0 170 0 1 {name=l11 lab=gp_lo}
 C {lab_pin.sym} 0 230 0 1 {name=l12 lab=vtune}
 C {lab_pin.sym} -40 220 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 150 200 0 0 {name=VBNL W=2 L=0.18 VM=114 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 150 200 0 0 {name=VBNL W=4 L=0.18 VM=54 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 150 170 0 1 {name=l14 lab=gn_lo}
 C {lab_pin.sym} 150 230 0 1 {name=l15 lab=vtune}
 C {lab_pin.sym} 110 220 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 300 200 0 0 {name=V3PL W=2 L=0.18 VM=30 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 300 200 0 0 {name=V3PL W=4 L=0.18 VM=15 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 300 170 0 1 {name=l17 lab=gp_lo}
 C {lab_pin.sym} 300 230 0 1 {name=l18 lab=w3}
 C {lab_pin.sym} 260 220 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 450 200 0 0 {name=V3NL W=2 L=0.18 VM=30 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 450 200 0 0 {name=V3NL W=4 L=0.18 VM=15 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 450 170 0 1 {name=l20 lab=gn_lo}
 C {lab_pin.sym} 450 230 0 1 {name=l21 lab=w3}
 C {lab_pin.sym} 410 220 0 0 {name=l22 lab=vss}
@@ -81,19 +81,19 @@ C {sky130_fd_pr/res_high_po.sym} 450 400 0 0 {name=RBNH W=0.35 L=10 model=res_hi
 C {lab_pin.sym} 450 370 0 1 {name=l108 lab=gn_hi}
 C {lab_pin.sym} 450 430 0 1 {name=l109 lab=vref}
 C {lab_pin.sym} 430 400 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 0 600 0 0 {name=VBPH W=2 L=0.18 VM=114 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 0 600 0 0 {name=VBPH W=4 L=0.18 VM=54 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 0 570 0 1 {name=l111 lab=gp_hi}
 C {lab_pin.sym} 0 630 0 1 {name=l112 lab=vtune}
 C {lab_pin.sym} -40 620 0 0 {name=l113 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 150 600 0 0 {name=VBNH W=2 L=0.18 VM=114 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 150 600 0 0 {name=VBNH W=4 L=0.18 VM=54 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 150 570 0 1 {name=l114 lab=gn_hi}
 C {lab_pin.sym} 150 630 0 1 {name=l115 lab=vtune}
 C {lab_pin.sym} 110 620 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 300 600 0 0 {name=V3PH W=2 L=0.18 VM=30 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 300 600 0 0 {name=V3PH W=4 L=0.18 VM=15 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 300 570 0 1 {name=l117 lab=gp_hi}
 C {lab_pin.sym} 300 630 0 1 {name=l118 lab=w3}
 C {lab_pin.sym} 260 620 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 450 600 0 0 {name=V3NH W=2 L=0.18 VM=30 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {sky130_fd_pr/cap_var_lvt.sym} 450 600 0 0 {name=V3NH W=4 L=0.18 VM=15 model=cap_var_lvt format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 450 570 0 1 {name=l120 lab=gn_hi}
 C {lab_pin.sym} 450 630 0 1 {name=l121 lab=w3}
 C {lab_pin.sym} 410 620 0 0 {name=l122 lab=vss}
