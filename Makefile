@@ -167,20 +167,47 @@ build/once/fixture_strap.spice: benches/fixture.spice
 	@grep -q '^\.include ilirez_core_strap\.spice' $@ && grep -q '^xdut .* ilirez_core_strap$$' $@ || \
 	    { echo "$< has no core include or xdut line to redirect"; rm -f $@; exit 1; }
 
-# The pair with the gate resistance of its drawn fingers, each contacted at both
-# ends, at the high resistor corner with 10% added for 85 C (doc/layout.rst)
-build/once/ilirez_pair_gate.spice: build/xschem/ilirez_pair.spice
+# The pair's gate resistance check runs a copy of the extracted core with the
+# gate resistance of the drawn pair fingers, each contacted at both ends, at
+# the high resistor corner with 10% added for 85 C (doc/layout.rst), in series
+# with the gate of each of the four merged pair devices, and copies of the
+# fixture and the negres deck around it. The copied core is flat, so the
+# copies name its inner nets as the extraction does (xdut.xvar_w3).
+GATE := build/once/ilirez_core_gate.spice build/once/fixture_gate.spice build/once/negres_gate.sp
+
+build/once/ilirez_core_gate.spice: build/extracted_own/ilirez_core.spice
 	@mkdir -p build/once
-	awk '/^XM[PN][12] / { gate = "g_" tolower(substr($$1, 2)); print "r" gate, $$3, gate, ($$1 ~ /^XMP/ ? "4.6" : "3.4"); $$3 = gate } { print }' $< > $@
-	@test $$(grep -c '^rg_m' $@) -eq 4 || { echo "$< has no XMP1, XMP2, XMN1 and XMN2 to give gate resistors"; rm -f $@; exit 1; }
+	awk '/^\.subckt ilirez_core / { $$2 = "ilirez_core_gate" } \
+	     /^\.ends/ { $$0 = ".ends ilirez_core_gate" } \
+	     /^X.* (tp_pair|tn_pair) .*sky130_fd_pr__[np]fet_01v8_lvt l=0.35 / && ($$3 == "tp_pair" || $$3 == "tn_pair") { \
+	         gate = "g_" tolower($$1); print "r" gate, $$3, gate, ($$0 ~ /pfet/ ? "4.6" : "3.4"); $$3 = gate } { print }' $< > $@
+	@test $$(grep -c '^rg_x' $@) -eq 4 && grep -q '^\.subckt ilirez_core_gate ' $@ || \
+	    { echo "$< has no ilirez_core with four lvt pair devices gated by tp_pair or tn_pair"; rm -f $@; exit 1; }
+
+build/once/fixture_gate.spice: benches/fixture.spice
+	@mkdir -p build/once
+	sed -e 's#^\.include \.\./spice/ilirez_core\.spice#.include ilirez_core_gate.spice#' \
+	    -e 's#^\.include \.\./#.include ../../#' \
+	    -e 's/^\(xdut .*\) ilirez_core$$/\1 ilirez_core_gate/' \
+	    -e 's/xdut\.\(x[a-z0-9]*\)\./xdut.\1_/g' $< > $@
+	@grep -q '^\.include ilirez_core_gate\.spice' $@ && grep -q '^xdut .* ilirez_core_gate$$' $@ || \
+	    { echo "$< has no core include or xdut line to redirect"; rm -f $@; exit 1; }
+
+build/once/negres_gate.sp: benches/negres.sp
+	@mkdir -p build/once
+	sed -e 's#^\.include fixture\.spice#.include $$ROOT/build/once/fixture_gate.spice#' \
+	    -e 's#^\.include \.\./#.include $$ROOT/#' \
+	    -e 's/xdut\.\(x[a-z0-9]*\)\./xdut.\1_/g' $< > $@
+	@grep -q '^\.include \$$ROOT/build/once/fixture_gate\.spice' $@ || \
+	    { echo "$< has no fixture include to redirect"; rm -f $@; exit 1; }
 
 # The last line runs the tuning bench on the schematic, where each varactor
 # section is one instance with VM, at the sign-off's seeds: the fine-tune
 # gain's spread without the extraction's m form, in which a section's stripes
 # share one mismatch draw. It is for information beside the mismatch rows.
-once: all $(SENSE) $(STRAP) build/once/ilirez_pair_gate.spice
+once: all extract $(SENSE) $(STRAP) $(GATE)
 	signoff sim benches/once.toml tail_sense pushing_fm settling strap_2f0 --corner tt --samples 0
 	signoff sim benches/once.toml negres_probe --corner tt --samples 0 --schematic
-	signoff sim benches/gate_resistance.toml negres --corner ss_cold --samples 0
+	signoff sim benches/gate_resistance.toml negres_gate --corner ss_cold --samples 0
 	signoff sim benches/once.toml powerup_op --corner tt,ss_cold,ff_hot --samples 0
 	signoff sim signoff/ilirez.toml tuning --corner tt --schematic --out build/once/tuning_schematic

@@ -110,16 +110,17 @@ Blocks
        for about 170 ns after en rises and for about 130 ns after the
        oscillation starts
    * - ilirez_varactor
-     - cap_var_lvt fingers of 2/0.18 um, 176 a side in the base and 55 in
-       the b3 segment, coupled to the tank by 2.5 pF of MIM a side (about
-       four times the mean varactor capacitance) and
-       biased at vref through 10 kohm; the b3 segment's wells go to vtune
-       when b3 is set and to vdd when it is clear
+     - cap_var_lvt stripes of 4/0.18 um, 108 a side in the base and 30 in
+       the b3 segment, in two sections a side; each section is coupled to
+       the tank by 1.25 pF of MIM (2.5 pF a side, about four times the mean
+       varactor capacitance) and biased at vref through its own 10 kohm;
+       the b3 segment's wells go to vtune when b3 is set and to vdd when it
+       is clear
    * - ilirez_bank
      - 15 units of two 7.85 um MIMs and a 22/0.15 um switch, grouped 1, 2, 4
        and 8, with 46 kohm bias resistors and a bit inverter per group
    * - ilirez_mimload
-     - two 16.0 um MIMs anti-parallel across the tank
+     - two 12.25 um MIMs anti-parallel across the tank
    * - ilirez_buffer
      - 24/0.15 um lvt NMOS pair with high-resistance poly loads
 
@@ -310,18 +311,16 @@ varactor coupling MIMs no longer reaches a high-impedance node.
 
 The ``settling`` bench of ``benches/once.toml`` (``make once``) runs 1.2 us
 from enable and reads the frequency in 10 ns windows stepped by 5 ns against
-a 250 ns run from the enabled operating point. In its run of 2026-12-23 at
-tt on the schematic, the frequency stays within 1 MHz of the final
-2413.10 MHz from 55 ns after enable on. It lies 0.77 MHz high at 85 ns,
-0.33 MHz high at 300 ns, and within 0.02 MHz from 600 ns on.
-At ss_cold the same bench puts the frequency within 1 MHz of its reference
-(2368.54 MHz) from 365 ns after enable on. The enable run overshoots by
-5.5 MHz at 100 ns, while the reference branch recovers from the onset with
-byp still high, and levels out at 2369.35 to 2369.40 MHz from 600 ns to
-1.2 us, 0.85 MHz above the reference. The two runs keep slightly different
-charges on the slow filters, and the main bench's 1 MHz rule holds them to
-that. The tuning readings, taken from the enabled operating point, carry the
-same offset at ss_cold.
+a 250 ns run from the enabled operating point. In its run of 2026-12-24 at
+tt on the extracted core (commit 477628a), the frequency stays within 1 MHz
+of the reference, 2415.05 MHz, from 160 ns after enable on. It lies 2.7 MHz
+low at 100 ns, crosses the reference near 290 ns, peaks 0.22 MHz high near
+350 ns, and levels out at 2414.76 to 2414.78 MHz from 600 ns to 1.15 us,
+0.29 MHz below the reference: the two runs keep slightly different charges
+on the slow filters, and the main bench's 1 MHz rule holds them to that.
+The plot above is still the schematic's run of 2026-12-23 (55 ns to 1 MHz);
+the same bench at ss_cold was run then on the schematic (365 ns) and has not
+been repeated on the extraction.
 
 Phase noise estimate
 --------------------
@@ -345,8 +344,13 @@ corner and the temperature. The bench copy must keep the drawn size of
 ``rwire_pp``. f0 and V0 come from a transient.
 
 S_fm,var is the frequency noise of the varactor bias: the ``.noise`` voltage
-of one varactor gate at 1 MHz times the square of the local tuning gain kv,
-taken between tune 0.7 and 0.9 V. A kv that is not positive fails the run.
+at 1 MHz of the mean of the four section gates (gp_lo, gp_hi, gn_lo, gn_hi,
+read by a sensing source) times the square of the local tuning gain kv,
+taken between tune 0.7 and 0.9 V. Each section moves a quarter of the tuning
+capacitance against its gate as the whole varactor does against vtune, so
+this holds whatever the correlation of the gates: their own resistors are
+independent, and vref is common to all. A kv that is not positive fails the
+run.
 
 S_fm,lf is the frequency noise from the low-frequency noise of the tail and
 its bias: the ``.noise`` voltage S_vt of the tail net at 1 MHz times the
@@ -365,8 +369,8 @@ is read over 40 cycles after 220 ns. The extreme samples at that step lie
 up to 1.2% inside the peaks, so V0 may read low and the tank term up to
 0.1 dB high. A measure that finds no
 crossing, or a swing under 0.2 V, fails the run. Taking the active noise at
-the balanced point, where every device conducts, and one gate's noise in
-place of the gates' common mode makes the estimate pessimistic. Below code 8
+the balanced point, where every device conducts, makes the estimate
+pessimistic. Below code 8
 the parked b3 varactor segment also sees vref, against vdd, and kv does not
 include that part of the vref share.
 
@@ -453,7 +457,11 @@ and a drift, and the dynamic pushing is the part of the frequency deviation
 in phase with the modulation. The tail current is read from the drop across
 ``rwire_tail`` and a bench copy of that resistor.
 
-The runs of ``make once`` of 2026-12-23 on the schematic gave:
+The runs of ``make once`` of 2026-12-24 (commit 477628a) gave the figures
+below. ``tail_sense`` runs its copy of the core on the schematic (the leaf
+netlists with the extracted wire loads of ``spice/ilirez_core.spice``),
+because the 0 V source must sit in the strap; ``pushing_fm`` runs the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -462,40 +470,41 @@ The runs of ``make once`` of 2026-12-23 on the schematic gave:
      - tail net
      - tail current
    * - tail_sense: low-frequency term (dBc/Hz)
-     - -115.04
-     - -115.71
+     - -115.31
+     - -115.98
    * - tail_sense: static pushing
-     - 722 MHz/V
-     - -51.8 MHz/mA
+     - 700 MHz/V
+     - -50.2 MHz/mA
    * - tail_sense: impedance at the tail net, static and from the noises (ohm)
      - 71.7
      - 77.4
    * - pushing_fm: static pushing
-     - 703 MHz/V
-     - -51.7 MHz/mA
+     - 706 MHz/V
+     - -51.9 MHz/mA
    * - pushing_fm: dynamic pushing at 1 MHz
-     - 434 MHz/V
-     - -45.5 MHz/mA
+     - 433 MHz/V
+     - -44.9 MHz/mA
 
 The term read at the tail net is 0.67 dB above the one read from the tail
 current. The two impedances differ by 8%, because part of the noise at the
-net now comes from the pair's own devices rather than from the mirror, and
-the estimate at the net counts it as tail current. Against the tail current,
-the dynamic pushing is 0.88 of the static one, and the frequency lags the
-tail net by 2.7 degrees, so the estimate's tail term is about 1.1 dB
-pessimistic there. Against the tail net the ratio is 0.62, because the
-running VCO's tail net answers the current with 105 ohm, not the 74 ohm of
-the balanced point. The estimate takes both the noise and the pushing at the
-balanced point, where that impedance cancels. The ``pushing_fm`` transient
-took 929 s on one thread and ``tail_sense`` 291 s.
+net comes from the pair's own devices rather than from the mirror, and the
+estimate at the net counts it as tail current. Against the tail current,
+the dynamic pushing is 0.87 of the static one, and the frequency lags the
+tail net by 2.3 degrees, so the estimate's tail term is about 1.3 dB
+pessimistic there. Against the tail net the ratio is 0.61, because the
+running VCO's tail net answers the current with more impedance than the
+balanced point's. The estimate takes both the noise and the pushing at the
+balanced point, where that impedance cancels. With other runs sharing the
+machine, the ``pushing_fm`` transient took 1159 s and ``tail_sense`` 270 s
+of wall time.
 
 Crossing corners
 ----------------
 
 The specification asks for each bench to be run once, outside CI, where its
 ranges cross. ``make crossings`` runs the tuning and negative-resistance
-benches at three such corners, defined in ``benches/crossings.toml``. The
-run of 2026-12-23 on the schematic gave:
+benches at three such corners, defined in ``benches/crossings.toml``. Its
+run of 2026-12-24 (commit 477628a), on the extracted core, gave:
 
 .. list-table::
    :header-rows: 1
@@ -506,26 +515,27 @@ run of 2026-12-23 on the schematic gave:
      - start-up ratio, worst
      - tail within 5% down to (V)
    * - ff, 85 C, 1.62 V, passives low
-     - 19.8
-     - 61.4 to 74.9
-     - 2.99
+     - 24.0
+     - 68.2 to 81.3
+     - 2.91
      - 1.27
    * - ss, -40 C, 1.62 V, passives low
-     - 12.2
-     - 51.3 to 63.2
-     - 3.19
+     - 21.7
+     - 56.9 to 68.7
+     - 3.12
      - 1.59
    * - ff, 85 C, 1.98 V, passives high
-     - 16.3
-     - 54.9 to 67.1
-     - 2.37
+     - 20.4
+     - 63.1 to 75.5
+     - 2.32
      - 1.28
 
 The start-up ratio includes the bench's runs at -40 C and 85 C and at 1.62 V
-and 1.98 V for each corner. Its worst, 2.37 at ff with the passives high,
-85 C and 1.62 V, is the thinnest start-up margin of the design. The first
-version of the circuit missed coverage and start-up at these corners (see
-doc/failures.rst).
+and 1.98 V for each corner; all 192 readings (16 codes, 12 runs) gave a
+value. Its worst, 2.32 at ff with the passives high, 85 C and 1.62 V, is the
+thinnest start-up margin of the design. The first version of the circuit
+missed coverage and start-up at these corners, and the -40 C runs once
+failed to find their operating point (see doc/failures.rst).
 
 Layout
 ------

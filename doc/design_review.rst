@@ -317,9 +317,9 @@ drawn core does about each.
        2380 MHz; the schematic's wire estimate was about a tenth of what
        was drawn.
      - serious
-     - The MIM load is trimmed (16.0 um to 12.2 um, then 11.65 um with the larger
-       varactor of J4), and the schematic's wire loads are set from the
-       extraction, feed by feed.
+     - The MIM load is trimmed (16.0 um to 12.2 um, then 12.25 um with the
+       sectioned varactor of J4), and the schematic's wire loads are set
+       from the extraction, feed by feed.
      - Every row of signoff/ilirez.toml on the extraction; ``make
        crossings`` on the extraction.
    * - H2
@@ -339,7 +339,10 @@ drawn core does about each.
        dynamic gmin stepping, which starts every node at 0 V; it has a DC
        path (its bias resistor to vref). negres searches with gmin
        stepping off, so source stepping finds each point, and the fixture
-       starts w3 right for each code (doc/failures.rst).
+       starts w3 right for each code. At the crossing corners source
+       stepping still failed until the fixture also started the bias chain
+       (ibias, ng, pbias, vrr, vrf, nb), where vref had run to kilovolts
+       (doc/failures.rst).
      - startup_gm in both configurations, every run with a value;
        benches/powerup_op.sp.
    * - H4
@@ -392,11 +395,12 @@ drawn core does about each.
      - A mismatch row sent to pending because of the shared draw would
        leave CI green for any later miss.
      - moderate
-     - fine_tune_mismatch missed at ss_cold on the m form, so the base
-       varactor grew from 176 to 228 stripes a side (doc/failures.rst).
-       After three attempts it misses at the top at tt and ff_hot (sample
-       2) and is listed in signoff/pending with its figures; the VM form's
-       spread is not yet in the datasheet.
+     - fine_tune_mismatch missed on the m form with one draw for each half
+       of the varactor. Each half is now two sections with their own gate
+       nets, MIMs and bias resistors, of 4 um stripes, whose draw is
+       smaller (doc/failures.rst); the row is met at every corner and
+       sample. The datasheet gives the VM form's spread at the same seeds
+       from ``make once``.
      - fine_tune_mismatch and coverage_mismatch.
    * - J5
      - A bench resistor on a core net, a start that lands on another

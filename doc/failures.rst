@@ -325,5 +325,44 @@ count (about as its 0.8th power). The base varactor is now 19 by 12 (228)
 and the MIM load 11.65 um (main at tt: 2415.9 MHz at code 8). In signoff sim
 tuning runs of 2026-12-24 ss_cold now reads 30.49 MHz/V at worst, but the
 samples' draws moved with the netlist, and sample 2 reads 96.83 MHz/V at tt
-and 101.61 MHz/V at ff_hot, over the 90 limit. Not fixed: the row stays in
-signoff/pending with these figures.
+and 101.61 MHz/V at ff_hot, over the 90 limit.
+
+Cause, from the kit's model: the varactor's mismatch terms divide by the
+square root of its own area and VM, so an m copy carries the draw of one
+2 by 0.18 um stripe, about 35% (sigma) of its capacitance swing over 16
+seeds of a lone stripe, and the whole varactor then had four draws (base
+and b3 segment, each side). The ss to ff spread of the swing itself is
+1.40 (the model's oxide and depletion corners, the whole C-V step lying
+inside the tune range), and the gain falls by 1.16 from code 0 to code 7 as
+the frequency does, so the samples left less than the 3 to 1 window.
+
+Fix, in two steps that also suit the silicon. First, each side's varactor
+became two sections (rows 0 to 5 and 6 to 11), each with its own gate net,
+pair of coupling MIMs and 10 kohm bias resistor, so that the four base
+sections draw apart; the gate noise that reaches the tank also falls, since
+the sections' resistors are independent. The gain's sigma over the samples
+fell from 15.8 to 11.6 MHz/V at tt, and the extremes became 33.92 MHz/V
+(ss_cold sample 1) and 95.94 MHz/V (ff_hot sample 2). Second, the stripes
+became 4 um wide, whose draw is about 25% of the swing (a lone stripe over
+the same seeds), at a Q of about 12 instead of 15 at the C-V step, in 6
+rows of 18 a side (108, b3 segment 30), with the MIM load at 12.25 um. In
+``signoff sim signoff/ilirez.toml tuning`` at tt, ss_cold and ff_hot of
+2026-12-24, fine_tune_mismatch read 46.33 to 87.45 MHz/V (sigma 5.3 to
+6.0) and coverage_mismatch 10.45 MHz at worst (ss_cold sample 1); main at
+tt read 2414.8 MHz at code 8 and 0.8 V.
+
+Once-only checks that no longer reached the circuit
+---------------------------------------------------
+
+When signoff/ilirez.toml moved to the extraction, its library came to hold
+the drawn core alone. Three once-only checks still worked on schematic
+copies. ``strap_2f0``, on its first run, stopped with "unknown subckt",
+because the leaf cells were no longer supplied; ``tail_sense`` makes its copy
+the same way and had not been run since. The gate-resistance
+check, which replaced the pair's schematic, ran and printed a start-up
+ratio, but on the plain extraction, without its resistors (2.49, the same
+as without them). Fix: the core copies of ``tail_sense`` and ``strap_2f0``
+include the leaf netlists themselves, and the gate-resistance copy is made
+from the extraction, with a resistor in series with each of the four merged
+pair devices; ``make`` fails when it finds other than four. On 2026-12-24
+it read 2.41 at its worst point, ss_cold, 85 C, 1.62 V.

@@ -172,10 +172,16 @@ kit's 145.3 ohm licon, 9.3 ohm mcon and 48.2 ohm/sq poly.
      - 3.12
 
 The metal from the gate trunks adds about 0.07 ohm a device. ``make once``
-runs negres at ss_cold with a copy of the pair that has the high-corner
-figures plus 10% for 85 C in series with each gate (4.6 and 3.4 ohm). On
-2026-12-23 that run read startup_gm 2.44 at its worst point (ss, 85 C,
-1.62 V), against 2.52 for the same schematic without them. The buffer's
+runs negres at ss_cold on a copy of the extracted core that has the
+high-corner figures plus 10% for 85 C in series with the gate of each of the
+four merged pair devices (4.6 and 3.4 ohm), with its own row
+``startup_gm_gate`` (``benches/gate_resistance.toml``). On 2026-12-24
+(commit 477628a) that run read startup_gm 2.41 at its worst point (ss,
+85 C, 1.62 V), against 2.49 for the same extraction without them in the same
+``make once``. Before, this check put the resistors into a copy of the
+pair's schematic, which the sign-off no longer simulates once the library
+holds the drawn core alone, so its runs of that day read the extraction
+without them; the copy is now made from the extraction. The buffer's
 0.15 um gates are contacted at one end (the generator allows no more), about
 97 ohm a device, in series with about 23 fF.
 
