@@ -138,12 +138,17 @@ build/once/ilirez_core_sense.spice: spice/ilirez_core.spice $(NETLISTS)
 	@grep -q '^\.subckt ilirez_core_sense ' $@ && grep -q '^vsense_tail ' $@ || \
 	    { echo "$< has no ilirez_core subcircuit with a 'rwire_tail tail_pair tail' line"; rm -f $@; exit 1; }
 
-build/once/fixture_sense.spice: benches/fixture.spice
+# A fixture copy around each core copy ilirez_core_NAME. The gate-resistance
+# copy is flat, as extracted, so its copy names the inner nets as the
+# extraction does (xdut.xvar_w3 for xdut.xvar.w3). The strap copy sets the
+# inductance's default.
+build/once/fixture_%.spice: benches/fixture.spice
 	@mkdir -p build/once
-	sed -e 's#^\.include \.\./spice/ilirez_core\.spice#.include ilirez_core_sense.spice#' \
+	sed -e 's#^\.include \.\./spice/ilirez_core\.spice#.include ilirez_core_$*.spice$(if $(filter strap,$*),\n.param lstrap=1e-15)#' \
 	    -e 's#^\.include \.\./#.include ../../#' \
-	    -e 's/^\(xdut .*\) ilirez_core$$/\1 ilirez_core_sense/' $< > $@
-	@grep -q '^\.include ilirez_core_sense\.spice' $@ && grep -q '^xdut .* ilirez_core_sense$$' $@ || \
+	    -e 's/^\(xdut .*\) ilirez_core$$/\1 ilirez_core_$*/' \
+	    $(if $(filter gate,$*),-e 's/xdut\.\(x[a-z0-9]*\)\./xdut.\1_/g') $< > $@
+	@grep -q '^\.include ilirez_core_$*\.spice' $@ && grep -q '^xdut .* ilirez_core_$*$$' $@ || \
 	    { echo "$< has no core include or xdut line to redirect"; rm -f $@; exit 1; }
 
 # The tail strap check runs a copy of the core with an inductor lstrap in
@@ -159,20 +164,12 @@ build/once/ilirez_core_strap.spice: spice/ilirez_core.spice $(NETLISTS)
 	@grep -q '^\.subckt ilirez_core_strap ' $@ && grep -q '^lstrap ' $@ || \
 	    { echo "$< has no ilirez_core subcircuit with a 'rwire_tail tail_pair tail' line"; rm -f $@; exit 1; }
 
-build/once/fixture_strap.spice: benches/fixture.spice
-	@mkdir -p build/once
-	sed -e 's#^\.include \.\./spice/ilirez_core\.spice#.include ilirez_core_strap.spice\n.param lstrap=1e-15#' \
-	    -e 's#^\.include \.\./#.include ../../#' \
-	    -e 's/^\(xdut .*\) ilirez_core$$/\1 ilirez_core_strap/' $< > $@
-	@grep -q '^\.include ilirez_core_strap\.spice' $@ && grep -q '^xdut .* ilirez_core_strap$$' $@ || \
-	    { echo "$< has no core include or xdut line to redirect"; rm -f $@; exit 1; }
-
 # The pair's gate resistance check runs a copy of the extracted core with the
 # gate resistance of the drawn pair fingers, each contacted at both ends, at
 # the high resistor corner with 10% added for 85 C (doc/layout.rst), in series
 # with the gate of each of the four merged pair devices, and copies of the
 # fixture and the negres deck around it. The copied core is flat, so the
-# copies name its inner nets as the extraction does (xdut.xvar_w3).
+# deck's copy names its inner nets as the extraction does (xdut.xvar_w3).
 GATE := build/once/ilirez_core_gate.spice build/once/fixture_gate.spice build/once/negres_gate.sp
 
 build/once/ilirez_core_gate.spice: build/extracted_own/ilirez_core.spice
@@ -184,15 +181,6 @@ build/once/ilirez_core_gate.spice: build/extracted_own/ilirez_core.spice
 	@test $$(grep -c '^rg_x' $@) -eq 4 && grep -q '^\.subckt ilirez_core_gate ' $@ || \
 	    { echo "$< has no ilirez_core with four lvt pair devices gated by tp_pair or tn_pair"; rm -f $@; exit 1; }
 
-build/once/fixture_gate.spice: benches/fixture.spice
-	@mkdir -p build/once
-	sed -e 's#^\.include \.\./spice/ilirez_core\.spice#.include ilirez_core_gate.spice#' \
-	    -e 's#^\.include \.\./#.include ../../#' \
-	    -e 's/^\(xdut .*\) ilirez_core$$/\1 ilirez_core_gate/' \
-	    -e 's/xdut\.\(x[a-z0-9]*\)\./xdut.\1_/g' $< > $@
-	@grep -q '^\.include ilirez_core_gate\.spice' $@ && grep -q '^xdut .* ilirez_core_gate$$' $@ || \
-	    { echo "$< has no core include or xdut line to redirect"; rm -f $@; exit 1; }
-
 build/once/negres_gate.sp: benches/negres.sp
 	@mkdir -p build/once
 	sed -e 's#^\.include fixture\.spice#.include $$ROOT/build/once/fixture_gate.spice#' \
@@ -201,13 +189,34 @@ build/once/negres_gate.sp: benches/negres.sp
 	@grep -q '^\.include \$$ROOT/build/once/fixture_gate\.spice' $@ || \
 	    { echo "$< has no fixture include to redirect"; rm -f $@; exit 1; }
 
-# The last line runs the tuning bench on the schematic, where each varactor
-# section is one instance with VM, at the sign-off's seeds: the fine-tune
-# gain's spread without the extraction's m form, in which a section's stripes
-# share one mismatch draw. It is for information beside the mismatch rows.
-once: all extract $(SENSE) $(STRAP) $(GATE)
+# The tuning bench on the schematic: a copy of the core named apart, so that
+# the sign-off does not put the extraction in its place, with the leaf netlists
+# of xschem (each varactor section one instance with VM) and the extracted
+# wire loads of spice/ilirez_core.spice, and copies of the fixture and the
+# deck around it.
+VMCOPY := build/once/ilirez_core_vm.spice build/once/fixture_vm.spice build/once/tuning_vm.sp
+
+build/once/ilirez_core_vm.spice: spice/ilirez_core.spice $(NETLISTS)
+	@mkdir -p build/once
+	{ for cell in $(CELLS); do echo ".include ../xschem/$$cell.spice"; done; \
+	sed -e 's/^\.subckt ilirez_core /.subckt ilirez_core_vm /' \
+	    -e 's/^\.ends ilirez_core$$/.ends ilirez_core_vm/' $<; } > $@
+	@grep -q '^\.subckt ilirez_core_vm ' $@ && grep -q 'VM=' build/xschem/ilirez_varactor.spice || \
+	    { echo "$< has no ilirez_core subcircuit, or the varactor netlist has no VM"; rm -f $@; exit 1; }
+
+build/once/tuning_vm.sp: benches/tuning.sp
+	@mkdir -p build/once
+	sed -e 's#^\.include fixture\.spice#.include $$ROOT/build/once/fixture_vm.spice#' $< > $@
+	@grep -q '^\.include \$$ROOT/build/once/fixture_vm\.spice' $@ || \
+	    { echo "$< has no fixture include to redirect"; rm -f $@; exit 1; }
+
+# The last but one line runs the tuning bench on that schematic copy at the
+# sign-off's seeds: the fine-tune gain's spread without the extraction's m
+# form, in which a section's stripes share one mismatch draw. It is for
+# information beside the mismatch rows. The power-up check runs last.
+once: all extract $(SENSE) $(STRAP) $(GATE) $(VMCOPY)
 	signoff sim benches/once.toml tail_sense pushing_fm settling strap_2f0 --corner tt --samples 0
 	signoff sim benches/once.toml negres_probe --corner tt --samples 0 --schematic
 	signoff sim benches/gate_resistance.toml negres_gate --corner ss_cold --samples 0
+	signoff sim benches/once.toml tuning_vm --corner tt --samples 5
 	signoff sim benches/once.toml powerup_op --corner tt,ss_cold,ff_hot --samples 0
-	signoff sim signoff/ilirez.toml tuning --corner tt --schematic --out build/once/tuning_schematic

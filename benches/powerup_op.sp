@@ -32,7 +32,10 @@ foreach code 0 15
   wrdata powerup_op_{$code}.dat all
   destroy all
 
-  * Power-up: every source from 0 to its value over 1 us. The mirror gate's
+  * Power-up: every source from 0 to its value over 1 us. Each source's DC
+  * value is set to 0 first, because ngspice starts a transient from the
+  * operating point of the DC values, not from the waveforms at time 0; the
+  * transient then starts from the all-zero state. The mirror gate's
   * noise filter settles over about a millisecond; with ngspice's default
   * current and charge tolerances the transient keeps 7 ns steps all the way,
   * so the transient alone runs with looser ones (the operating point above
@@ -42,9 +45,11 @@ foreach code 0 15
   foreach source vdd vload vb3 vb2 vb1 vb0 vtune ven
     let level = @{$source}[dc]
     alter @{$source}[pwl] = [ 0 0 1e-6 $&level ]
+    alter @{$source}[dc] = 0
   end
   let level = @iref[dc]
   alter @iref[pwl] = [ 0 0 1e-6 $&level ]
+  alter @iref[dc] = 0
   tran 1u 3m 2.9m
   wrdata powerup_tran_{$code}.dat all
   destroy all

@@ -9,17 +9,14 @@ from a 100 uA reference, a MIM-coupled MOS varactor tunes finely and a 4-bit
 binary MIM bank selects the band. A CML buffer drives the clock input of the
 synthesizer's divide-by-2.
 
-Every figure in this datasheet comes from a sign-off run ``signoff run
-signoff/ilirez.toml`` of 2026-12-23 or from a run named beside it, simulated
-on the schematic: leaf netlists from xschem with junction areas on every MOS
-and estimated wire loads in ``spice/ilirez_core.spice``. The core is drawn
-(see Layout and doc/layout.rst), but the whole VCO's benches do not yet run
-on its extraction, so only the start-up ratio of the Layout section is an
-extracted figure. The specification holds most rows on extracted
-transistors. signoff/ilirez.toml now runs the whole VCO's benches on the
-core's extraction (base varactor 228 stripes a side, MIM load 11.65 um);
-the tables below still give the schematic's run of 2026-12-23 until the next
-whole sign-off run replaces them.
+Every figure in this datasheet is simulated on the project's extraction of
+the drawn core (``make extract``: capacitance of every wire, fingers and
+varactor stripes merged) with the tapered line attached, unless it says
+otherwise. The tables come from the full sign-off run ``signoff run
+signoff/ilirez.toml`` that ``.ci/run`` made on a clean clone of commit
+813f055 on 2026-12-24 (the CI run below); the other figures name the run
+that made them. Figures marked "schematic" come from the leaf netlists of
+xschem with the extracted wire loads of ``spice/ilirez_core.spice``.
 
 Resonator
 ---------
@@ -150,7 +147,8 @@ the PMOS pair 10% and the NMOS pair 4%. The reference diode gives less than
 Operating point
 ---------------
 
-Figures from the sign-off run of 2026-12-23, at the enabled balanced point.
+Figures from the CI run, at the enabled balanced point (negres and noise
+benches), extracted.
 
 .. list-table::
    :header-rows: 1
@@ -160,35 +158,35 @@ Figures from the sign-off run of 2026-12-23, at the enabled balanced point.
      - ss_cold
      - ff_hot
    * - tank common mode (V)
-     - 1.230
-     - 0.879
-     - 1.564
+     - 1.232
+     - 0.881
+     - 1.566
    * - vref (V)
      - 1.143
      - 1.271
      - 1.023
    * - core capacitance at the tank ports, codes 0 to 15 (pF)
-     - 2.33 to 3.23
-     - 2.43 to 3.46
-     - 2.22 to 3.01
+     - 2.34 to 3.21
+     - 2.39 to 3.38
+     - 2.28 to 3.03
    * - varactor Q at tune 0.3, 0.8, 1.3 V
-     - 31.6, 14.7, 46.3
-     - 33.3, 16.6, 44.7
-     - 35.0, 14.7, 50.8
+     - 21.0, 11.7, 23.8
+     - 21.4, 12.9, 22.9
+     - 23.9, 12.0, 25.7
    * - tank Q at code 8, from the noise bench
-     - 12.0
+     - 11.6
+     - 11.5
      - 11.8
-     - 12.2
    * - tank parallel resistance at code 8 (ohm)
-     - 278
-     - 266
-     - 292
+     - 270
+     - 262
+     - 281
    * - lowest supply for a tail within 5% (V)
-     - 1.419
-     - 1.589
-     - 1.276
+     - 1.417
+     - 1.587
+     - 1.275
 
-The headroom row at ss_cold, 1.589 V against the specification's 1.62 V, is
+The headroom row at ss_cold, 1.587 V against the specification's 1.62 V, is
 the thinnest margin of the sign-off corners. The 80/2 um tail units have a
 lower W/L than the 30/0.5 um units they replaced (40 against 60), so they
 need more drain voltage (1.542 V before).
@@ -200,9 +198,10 @@ across ``rwire_pp`` and ``rwire_pn`` over their resistance, read from a bench
 copy of the same kit resistor. g_net is the net conductance at the tank
 ports. Both are read at the small-signal resonance of the same enabled
 operating point, so the denominator is the tank's loss without the pair.
-The ``negres_probe`` run of ``make once`` of 2026-12-23 at tt read the ratio
-as 3.22 to 4.67 over the codes, and the earlier device-probe figure,
-(gm_n + gm_p)/2 over g_net plus that figure, as 2.88 to 3.87.
+The ``negres_probe`` run of ``make once`` of 2026-12-24 at tt, on the
+schematic without wire loads (``--schematic``), read the ratio as 3.50 to
+5.25 over the codes, and the earlier device-probe figure, (gm_n + gm_p)/2
+over g_net plus that figure, as 3.14 to 4.37.
 
 vref follows the varactor's C-V step, which the kit moves by 0.11 V at the
 slow and fast corners, through the resistor corner and the follower's gate
@@ -215,7 +214,9 @@ Tuning
 .. image:: tuning.png
 
 The plot gives, for each code, the frequencies at vtune 0.3 V and 1.3 V,
-from the tuning bench at every corner. Every code and tune end starts from
+from the tuning bench at every corner. It is still drawn from the
+schematic's sign-off run of 2026-12-23 (``make plots`` needs gnuplot, which
+this machine lacks); the table below is the extracted core's. Every code and tune end starts from
 its own enabled balanced point with a 1 ns current pulse, and is read over
 the last 20 ns of 240 ns, after the settle pulse has ended. A reading fails
 when its amplitude moves by more than 1% or its frequency by more than
@@ -241,33 +242,51 @@ level that an enable run reaches (see Start-up and power).
      - ss_cold
      - ff_hot
    * - code 0, 0.3 to 1.3 V (MHz)
-     - 2592 to 2655
-     - 2567 to 2620
-     - 2618 to 2690
+     - 2583 to 2652
+     - 2583 to 2643
+     - 2584 to 2662
    * - code 15, 0.3 to 1.3 V (MHz)
-     - 2243 to 2299
-     - 2192 to 2241
-     - 2294 to 2359
+     - 2249 to 2312
+     - 2215 to 2271
+     - 2283 to 2355
    * - fine-tune gain over the codes (MHz/V)
-     - 53.1 to 65.2
-     - 45.1 to 55.9
-     - 61.4 to 74.6
+     - 60.2 to 72.3
+     - 52.5 to 63.5
+     - 68.4 to 81.2
    * - coverage margin of 2380 to 2500 MHz (MHz)
-     - 14.5
-     - 9.7
-     - 19.5
+     - 18.6
+     - 13.6
+     - 23.8
+   * - coverage margin less the feed-inductance estimate (MHz)
+     - 15.6
+     - 10.6
+     - 20.8
    * - largest code step over fine range
-     - 0.57
-     - 0.69
-     - 0.47
+     - 0.48
+     - 0.59
+     - 0.40
    * - buffer swing, differential (mVpp)
-     - 1588 to 1678
-     - 1722 to 1843
-     - 1385 to 1469
+     - 1648 to 1666
+     - 1743 to 1789
+     - 1447 to 1495
 
-The table comes from the clean-clone sign-off run of commit f6c3ad1 on
-2026-12-24. Its five mismatch samples at tt gave coverage margins of 14.0
-to 14.9 MHz and fine-tune gains of 52.1 to 65.8 MHz/V.
+The table comes from the CI run. The feed-inductance estimate is the 3 MHz
+by which the bank feed's 0.09 nH lowers code 15 (doc/layout.rst); no
+simulated figure holds it. The five mismatch samples at tt gave coverage
+margins of 15.6 to 22.2 MHz and fine-tune gains of 54.4 to 78.1 MHz/V. In
+``signoff sim signoff/ilirez.toml tuning`` runs of 2026-12-24 on the same
+netlist, the samples at ss_cold and ff_hot gave fine-tune gains of 46.3 to
+87.4 MHz/V and coverage margins of 10.4 MHz at worst (ss_cold sample 1).
+These spreads are pessimistic: on the extraction each varactor section is
+one kit instance with m equal to its stripe count, so its stripes share one
+mismatch draw, where the silicon's stripes vary apart. For information
+only: ``tuning_vm`` of ``make once`` runs the same bench at the same five
+seeds on a schematic copy of the core (the leaf netlists of xschem, where
+each section is one VM instance whose mismatch the kit scales down with its
+size, with the extracted wire loads). Its run of 2026-12-24 gave fine-tune
+gains of 61.9 to 76.8 MHz/V (16 codes, 5 samples) and coverage margins of
+18.8 to 19.9 MHz, against 54.4 to 78.1 MHz/V and 15.6 to 22.2 MHz on the
+extraction.
 
 The gain steps up at code 8, where the b3 varactor segment joins the base.
 The step between codes 7 and 8 is the largest against the fine range
@@ -281,7 +300,8 @@ Start-up and power
 
 The main bench enables the VCO at 10 ns, at code 8 and 0.8 V, with a seeded
 white current across the tank sized from its equivalent noise current in
-``.noise``. At tt the oscillation is full about 20 ns after enable (plot).
+``.noise``. At tt the oscillation is full about 20 ns after enable (plot,
+still from the schematic's sign-off run of 2026-12-23).
 It reads the frequency over the last 20 ns of a 510 ns run, and compares it
 with a 250 ns run of the same code and tune started from the enabled
 operating point, with the same kick and the same 10 ps step. The bench
@@ -289,12 +309,12 @@ fails when the two differ by more than 1 MHz. The amplitude of that second
 run is the final amplitude against which the amplitude 100 ns after enable
 is judged.
 
-In the sign-off run of 2026-12-23 the enable reading at code 8 and 0.8 V was
-2413.1 MHz at tt, 2369.4 MHz at ss_cold and 2458.4 MHz at ff_hot, and it lay
-0.03, 0.85 and 0.03 MHz from the reading from the enabled operating point.
-The amplitude 100 ns after enable was within 0.69%, 2.15% and 0.56% of the
-final amplitude. The supply power of core, buffer and bias was 7.24 mW at tt
-(6.13 mW at ss_cold, 8.36 mW at ff_hot).
+In the CI run the enable reading at code 8 and 0.8 V was 2414.8 MHz at tt,
+2391.7 MHz at ss_cold and 2438.7 MHz at ff_hot, and it lay 0.23, 0.19 and
+0.12 MHz from the reading from the enabled operating point. The amplitude
+100 ns after enable was within 0.73%, 2.77% and 0.56% of the final
+amplitude. The supply power of core, buffer and bias was 7.24 mW at tt
+(6.16 mW at ss_cold, 8.37 mW at ff_hot).
 
 Two slow filters sit in the bias (see Bias below): the 2 Mohm tail gate line
 and the 1 Mohm vref filter. When en is low, and for about 170 ns after it
@@ -374,7 +394,7 @@ pessimistic. Below code 8
 the parked b3 varactor segment also sees vref, against vdd, and kv does not
 include that part of the vref share.
 
-At tt, from the sign-off run of 2026-12-23 on the schematic:
+At tt, from the CI run, extracted:
 
 .. list-table::
    :header-rows: 1
@@ -384,54 +404,53 @@ At tt, from the sign-off run of 2026-12-23 on the schematic:
      - code 8
      - code 15
    * - tank term (dBc/Hz)
-     - -123.9
-     - -124.3
+     - -124.0
+     - -124.4
      - -124.5
    * - varactor bias term (dBc/Hz)
-     - -119.4
-     - -118.3
-     - -119.1
+     - -121.2
+     - -120.1
+     - -120.7
    * - tail and bias low-frequency term (dBc/Hz)
      - -112.5
      - -115.1
-     - -117.7
+     - -117.6
    * - total (dBc/Hz)
-     - -111.4
-     - -113.1
-     - -114.9
+     - -111.7
+     - -113.5
+     - -115.4
    * - R_p (ohm) and Q
-     - 350, 13.8
-     - 278, 12.0
-     - 241, 11.1
+     - 336, 13.2
+     - 270, 11.6
+     - 236, 10.8
    * - K_tail (MHz/V)
-     - 952
-     - 704
-     - 520
+     - 963
+     - 716
+     - 531
    * - frequency change from 95 to 105 uA (MHz)
-     - -19.50
-     - -15.69
-     - -12.21
+     - -19.99
+     - -16.22
+     - -12.78
    * - vref share taken out, kv dvref (MHz)
-     - 3.23
-     - 3.65
-     - 3.33
+     - 3.53
+     - 3.99
+     - 3.70
 
-S_vt is 1.25e-17 V^2/Hz (3.54 nV/rtHz) at every code, and the tail net
-moves by -17.1 mV from 95 to 105 uA. The feed wire reads 0.184 ohm and the
-pair's negative conductance 13.3 mS. The worst code is 0 at every corner:
--111.4 dBc/Hz at tt, -112.9 dBc/Hz at ss_cold and -111.1 dBc/Hz at ff_hot,
-so the specification's -108 dBc/Hz holds with 3.1 dB to spare on the
-schematic, short of the 4 dB that was aimed for to leave room for
-extraction. The stretch goal of -115 dBc/Hz at tt is missed at codes 0 and
-8.
+S_vt is 1.22e-17 V^2/Hz (3.49 nV/rtHz) at every code, and the tail net
+moves by -17.1 mV from 95 to 105 uA. The feed wire reads 0.0658 ohm (0.0593
+at ss_cold, 0.0621 at ff_hot) and the pair's negative conductance 13.4 mS.
+The worst code is 0 at every corner: -111.7 dBc/Hz at tt, -112.5 dBc/Hz at
+ss_cold and -111.7 dBc/Hz at ff_hot, so the specification's -108 dBc/Hz
+holds with 3.7 dB to spare on the extraction. The stretch goal of
+-115 dBc/Hz at tt is missed at codes 0 and 8.
 
 The low-frequency term is still the largest at codes 0 and 8. It fell by
 17 dB when the tail gate line was filtered (see Bias), and its largest part
 is now the thermal and flicker noise of the 24 tail units themselves, which
 no gate filter removes. The next steps would be tail units of lower
 transconductance (longer, at some cost in headroom) or less AM-to-PM
-conversion toward code 0, where K_tail is largest. The varactor-bias term is next, at -116.9
-dBc/Hz at ff_hot.
+conversion toward code 0, where K_tail is largest. The varactor-bias term is next, at
+-117.6 dBc/Hz at ff_hot, code 8.
 
 Checks of the low-frequency term
 --------------------------------
@@ -554,27 +573,26 @@ patterns, every wire of the tank and the extraction.
    * - Quantity
      - Value
    * - tank feed resistance at typical, pair / varactor / bank / buffer branch
-     - 0.07 / 0.17 / 0.35 / 0.03 ohm a side (met5), plus at most 0.19 ohm of via4
+     - 0.07 / 0.17 / 0.36 / 0.03 ohm a side (met5), plus at most 0.19 ohm of via4
    * - tail strap, pair sources to tail switch
-     - 2.5 ohm (met4, 6.3 by 338 um)
+     - 2.5 ohm and about 0.35 nH (met4, 6.3 by 341 um)
    * - pair gate resistance, every finger contacted at both ends
      - 2.81 ohm (PMOS), 2.10 ohm (NMOS) a device at typical
    * - extracted wiring capacitance on each tank node, feeds included
-     - 136 fF (attach side), 222 fF (pair drains)
+     - 114 fF (attach side), 328 fF (pair drains)
    * - DRC, KLayout deck
      - no error
    * - DRC, Magic full rules
-     - 462 licon.16 markers on the varactor gates, a tool row in signoff/pending
+     - 276 licon.16 markers on the varactor gates, a tool row in signoff/pending
    * - LVS
-     - 208 devices and 13 ports match
+     - 214 devices and 13 ports match
 
-The start-up ratio of the drawn core, from signoff/ilirez_core.toml in the
-clean-clone run of commit f6c3ad1 on 2026-12-24, on the project's
-extraction, is 2.36 at its worst point (ss_cold, 85 C, 1.62 V), against 2.50
-on the schematic in the same run. The two ff_hot runs at -40 C printed every
-code's ratio (3.84 and 4.00 at worst) but ended with ngspice errors, so
-signoff voided them; the row stays in signoff/pending. The extracted core
-puts about 0.47 pF more at the tank ports than the schematic: at tt, 85 C
-the small-signal resonance of code 0 is 2389 MHz against 2613 MHz, so the
-tuning must be re-centred before the whole VCO's rows move to the
-extraction.
+The start-up ratio of the drawn core, from signoff/ilirez_core.toml in the CI
+run, is 2.49 at its worst point (ss_cold, 85 C, 1.62 V), and all twelve runs
+(three corners, -40 C and 85 C, 1.62 V and 1.98 V) gave a value. With the
+pair's drawn gate resistance added, ``make once`` read 2.41 at the same
+point (doc/layout.rst). The tail strap's inductance lowers the impedance
+that the pair's common-source node sees at twice the oscillation frequency
+from 12.4 to 9.9 ohm (``strap_2f0`` of ``make once``, 2026-12-24, on the
+schematic with the extracted wire loads), so the second-harmonic current in
+the tail changes little.

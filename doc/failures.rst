@@ -366,3 +366,20 @@ include the leaf netlists themselves, and the gate-resistance copy is made
 from the extraction, with a resistor in series with each of the four merged
 pair devices; ``make`` fails when it finds other than four. On 2026-12-24
 it read 2.41 at its worst point, ss_cold, 85 C, 1.62 V.
+
+A power-up check that did not start from zero
+---------------------------------------------
+
+benches/powerup_op.sp ramps every source from 0 over 1 us with PWL
+waveforms, but ngspice starts a transient from the operating point of the
+sources' DC values, not from the waveforms at time 0. Its runs therefore
+started from the operating point they were meant to check, stepped every
+source to 0 at time 0 and ramped back. In ``make once`` of 2026-12-24 on the
+sectioned varactor, that form agreed within 0.23 mV (tt) and 0.24 mV
+(ss_cold) at 1.62 V, while two runs at 1.98 V stopped with "out of range
+for cosh" and two ran past 30 minutes. Fix, in part: the deck now sets each
+source's DC value to 0 before the transient, so that it starts from the
+all-zero state. Not fixed: at tt, 1.98 V, that run stopped with a time step
+too small at node ibias near 45 us, then the same cosh error, and with gear
+integration it had not finished code 0 after 25 minutes. The check stays
+open in signoff/pending.
