@@ -14,8 +14,8 @@ the drawn core (``make extract``: capacitance of every wire, fingers and
 varactor stripes merged) with the tapered line attached, unless it says
 otherwise. The tables come from the full sign-off run ``signoff run
 signoff/ilirez.toml`` that ``.ci/run`` made on a clean clone of commit
-813f055 on 2026-12-24 (the CI run below); the other figures name the run
-that made them. Figures marked "schematic" come from the leaf netlists of
+1816b32 on 2026-12-24 (the CI run; the run of 813f055 that day gave
+the same table); the other figures name the run that made them. Figures marked "schematic" come from the leaf netlists of
 xschem with the extracted wire loads of ``spice/ilirez_core.spice``.
 
 Resonator
@@ -139,7 +139,9 @@ The tail's gate line is filtered near 3 kHz by 2 Mohm of poly and the gate
 capacitance of the 24 mirror units of 80/2 um, so the tail carries the
 units' own noise and little of the reference diode's. In ``.noise`` at tt,
 code 8 and tune 0.8 V (a run of the noise deck's netlist outside the
-sign-off flow), the tail net carries 3.54 nV/rtHz at 1 MHz. Of its power, the
+sign-off flow, on the schematic of 2026-12-23), the tail net carried
+3.54 nV/rtHz at 1 MHz; the CI run's noise bench reads 3.49 nV/rtHz on the
+extraction. Of its power, the
 24 tail units give 68% (44% thermal, 24% flicker), the 2 Mohm resistor 18%,
 the PMOS pair 10% and the NMOS pair 4%. The reference diode gives less than
 0.1%.
@@ -231,8 +233,9 @@ run, because the harmonics warp more than the fundamental; at 10 ps it lies
 0.23 MHz above. Peaks are refined by a parabola through the highest sample
 and its neighbours. A tuning run takes about a quarter of the time of the
 earlier runs, whose noise kick forced steps of about 4.5 ps and whose
-readings lay about 0.1 MHz low at code 8. At ss_cold these readings lie about 0.85 MHz below the
-level that an enable run reaches (see Start-up and power).
+readings lay about 0.1 MHz low at code 8. In the CI run, the readings from
+the enabled operating point lay within 0.23 MHz of those after enable at
+every corner (see Start-up and power).
 
 .. list-table::
    :header-rows: 1

@@ -29,7 +29,8 @@ a divide-by-2.
 
 Every figure below is from spec/table.md of the full sign-off run `signoff
 run signoff/ilirez.toml` that `.ci/run` made on a clean clone of commit
-813f055 on 2026-12-24 (SIGNOFF OPEN for both configurations). Every row is
+1816b32 on 2026-12-24 (exit 0, SIGNOFF OPEN for both configurations); the
+clean-clone run of 813f055 earlier that day gave the same table. Every row is
 extracted: the benches simulate the project's extraction of the drawn core
 (`make extract`) with the tapered line attached. Worst over the corners tt,
 ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C,
@@ -119,22 +120,20 @@ corners.
 ## Bench run times
 
 Time of each ngspice run, with its measurement script, in the clean-clone
-run of `.ci/run` of commit 813f055 on 2026-12-24, one thread a run, with an
-empty HOME, on this machine (8 cores). `make once` and other runs shared the
-machine during the first 20 minutes, so the wall times are long. The whole
-of `.ci/run` took 28.9 minutes of wall time and 166.7 minutes of CPU time
-(166 minutes of it the sign-off runs), against a 2-core budget of
-2 x (120 - 1.7) = 236.6 minutes; 1.7 minutes run in series (0.5 of build
-and tests, 1.3 outside a spec check). `make check` prints these figures
-after each run.
+run of `.ci/run` of commit 1816b32 on 2026-12-24, one thread a run, with an
+empty HOME, on this machine (8 cores), with nothing else running. The whole
+of `.ci/run` took 22.3 minutes of wall time and 155.6 minutes of CPU time,
+against a 2-core budget of 2 x (120 - 1.4) = 237.2 minutes; 1.4 minutes run
+in series (0.5 of build and tests, 0.9 outside a spec check). `make check`
+prints these figures after each run.
 
 | Bench | Runs | Each run | CPU in all | Contents |
 |---|---|---|---|---|
-| main | 3 | 860 s (longest 880 s) | 1695 s | .noise for the kick, 510 ns transient from enable, 250 ns from the enabled operating point |
-| tuning | 8 | 1008 s (longest 1184 s) | 6252 s | 32 transients of 240 ns at a fixed 20 ps step, every code at both tune ends |
-| negres | 35 | 14 s (longest 27 s) | 445 s | operating point and AC for every code, varactor Q, supply sweep |
-| negres, drawn core | 12 | 47 s (longest 65 s) | 206 s | the same deck on the core configuration |
-| noise | 3 | 351 s (longest 362 s) | 1052 s | codes 0, 8, 15: .noise, AC and five transients each |
+| main | 3 | 543 s (longest 546 s) | 1529 s | .noise for the kick, 510 ns transient from enable, 250 ns from the enabled operating point |
+| tuning | 8 | 745 s (longest 782 s) | 5793 s | 32 transients of 240 ns at a fixed 20 ps step, every code at both tune ends |
+| negres | 35 | 13 s (longest 21 s) | 407 s | operating point and AC for every code, varactor Q, supply sweep |
+| negres, drawn core | 12 | 33 s (longest 46 s) | 182 s | the same deck on the core configuration |
+| noise | 3 | 354 s (longest 360 s) | 1059 s | codes 0, 8, 15: .noise, AC and five transients each |
 
 ## Layout of the repository
 
