@@ -39,7 +39,9 @@ foreach code 0 15
   * noise filter settles over about a millisecond; with ngspice's default
   * current and charge tolerances the transient keeps 7 ns steps all the way,
   * so the transient alone runs with looser ones (the operating point above
-  * keeps the defaults).
+  * keeps the defaults). Its step is held to 0.2 us: with the 1 us default, a
+  * run at tt, -40 C, 1.98 V stopped near 45 us with a time step too small at
+  * ibias, where a run held to 10 ns passed smoothly.
   option abstol=1e-10 chgtol=1e-12
   alter rdamp = 20
   foreach source vdd vload vb3 vb2 vb1 vb0 vtune ven
@@ -50,7 +52,7 @@ foreach code 0 15
   let level = @iref[dc]
   alter @iref[pwl] = [ 0 0 1e-6 $&level ]
   alter @iref[dc] = 0
-  tran 1u 3m 2.9m
+  tran 1u 3m 2.9m 0.2u
   wrdata powerup_tran_{$code}.dat all
   destroy all
 end

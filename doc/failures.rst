@@ -380,6 +380,9 @@ sectioned varactor, that form agreed within 0.23 mV (tt) and 0.24 mV
 for cosh" and two ran past 30 minutes. Fix, in part: the deck now sets each
 source's DC value to 0 before the transient, so that it starts from the
 all-zero state. Not fixed: at tt, 1.98 V, that run stopped with a time step
-too small at node ibias near 45 us, then the same cosh error, and with gear
-integration it had not finished code 0 after 25 minutes. The check stays
-open in signoff/pending.
+too small at node ibias near 45 us, then the same cosh error. A copy of
+that run held to 10 ns steps passed 46 us smoothly, with the tail's gate
+line still charging through its 2 Mohm filter, so the deck now holds the
+step to 0.2 us. With gear integration it had not finished code 0 after
+25 minutes, and with the 0.2 us step five of the six runs had not finished
+code 0 after 20 minutes. The check stays open in signoff/pending.
