@@ -129,14 +129,22 @@ crossings: all
 # alone.
 SENSE := build/once/ilirez_core_sense.spice build/once/fixture_sense.spice
 
-build/once/ilirez_core_sense.spice: spice/ilirez_core.spice $(NETLISTS)
+# A schematic copy of the core, ilirez_core_NAME, with the leaf netlists
+# included and CORE_EDIT_NAME applied, checked for the line CORE_CHECK_NAME.
+CORE_EDIT_sense := -e 's/^rwire_tail tail_pair tail .*/vsense_tail tail_pair tail 0\nhsense_tail tail_current vss vsense_tail 1/'
+CORE_CHECK_sense := ^vsense_tail
+CORE_EDIT_strap := -e 's/^rwire_tail tail_pair tail \(.*\)/rwire_tail tail_pair tail_l \1\nlstrap tail_l tail {lstrap}/'
+CORE_CHECK_strap := ^lstrap
+CORE_EDIT_vm :=
+CORE_CHECK_vm := ^xvar
+
+build/once/ilirez_core_%.spice: spice/ilirez_core.spice $(NETLISTS)
 	@mkdir -p build/once
 	{ for cell in $(CELLS); do echo ".include ../xschem/$$cell.spice"; done; \
-	sed -e 's/^\.subckt ilirez_core /.subckt ilirez_core_sense /' \
-	    -e 's/^\.ends ilirez_core$$/.ends ilirez_core_sense/' \
-	    -e 's/^rwire_tail tail_pair tail .*/vsense_tail tail_pair tail 0\nhsense_tail tail_current vss vsense_tail 1/' $<; } > $@
-	@grep -q '^\.subckt ilirez_core_sense ' $@ && grep -q '^vsense_tail ' $@ || \
-	    { echo "$< has no ilirez_core subcircuit with a 'rwire_tail tail_pair tail' line"; rm -f $@; exit 1; }
+	sed -e 's/^\.subckt ilirez_core /.subckt ilirez_core_$* /' \
+	    -e 's/^\.ends ilirez_core$$/.ends ilirez_core_$*/' $(CORE_EDIT_$*) $<; } > $@
+	@grep -q '^\.subckt ilirez_core_$* ' $@ && grep -q '$(CORE_CHECK_$*) ' $@ || \
+	    { echo "$< has no ilirez_core subcircuit with the line that the $* copy edits"; rm -f $@; exit 1; }
 
 # A fixture copy around each core copy ilirez_core_NAME. The gate-resistance
 # copy is flat, as extracted, so its copy names the inner nets as the
@@ -154,15 +162,6 @@ build/once/fixture_%.spice: benches/fixture.spice
 # The tail strap check runs a copy of the core with an inductor lstrap in
 # series with rwire_tail, and a copy of the fixture around it.
 STRAP := build/once/ilirez_core_strap.spice build/once/fixture_strap.spice
-
-build/once/ilirez_core_strap.spice: spice/ilirez_core.spice $(NETLISTS)
-	@mkdir -p build/once
-	{ for cell in $(CELLS); do echo ".include ../xschem/$$cell.spice"; done; \
-	sed -e 's/^\.subckt ilirez_core /.subckt ilirez_core_strap /' \
-	    -e 's/^\.ends ilirez_core$$/.ends ilirez_core_strap/' \
-	    -e 's/^rwire_tail tail_pair tail \(.*\)/rwire_tail tail_pair tail_l \1\nlstrap tail_l tail {lstrap}/' $<; } > $@
-	@grep -q '^\.subckt ilirez_core_strap ' $@ && grep -q '^lstrap ' $@ || \
-	    { echo "$< has no ilirez_core subcircuit with a 'rwire_tail tail_pair tail' line"; rm -f $@; exit 1; }
 
 # The pair's gate resistance check runs a copy of the extracted core with the
 # gate resistance of the drawn pair fingers, each contacted at both ends, at
@@ -195,14 +194,6 @@ build/once/negres_gate.sp: benches/negres.sp
 # wire loads of spice/ilirez_core.spice, and copies of the fixture and the
 # deck around it.
 VMCOPY := build/once/ilirez_core_vm.spice build/once/fixture_vm.spice build/once/tuning_vm.sp
-
-build/once/ilirez_core_vm.spice: spice/ilirez_core.spice $(NETLISTS)
-	@mkdir -p build/once
-	{ for cell in $(CELLS); do echo ".include ../xschem/$$cell.spice"; done; \
-	sed -e 's/^\.subckt ilirez_core /.subckt ilirez_core_vm /' \
-	    -e 's/^\.ends ilirez_core$$/.ends ilirez_core_vm/' $<; } > $@
-	@grep -q '^\.subckt ilirez_core_vm ' $@ && grep -q 'VM=' build/xschem/ilirez_varactor.spice || \
-	    { echo "$< has no ilirez_core subcircuit, or the varactor netlist has no VM"; rm -f $@; exit 1; }
 
 build/once/tuning_vm.sp: benches/tuning.sp
 	@mkdir -p build/once

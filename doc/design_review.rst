@@ -408,8 +408,10 @@ drawn core does about each.
      - moderate
      - Benches give starts only, w3 right for each code; no bench element
        ties a core net. benches/powerup_op.sp compares each -40 C point
-       with the end of a 3 ms power-up transient, every node. On the
-       228-stripe build it agreed within 0.21 mV at ff_hot; on the present
-       core within 0.23 and 0.24 mV at tt and ss_cold, 1.62 V, while the
-       other four runs gave no value (signoff/pending, doc/failures.rst).
+       with the end of a 3 ms power-up transient, every node. Those runs,
+       0.21 mV at ff_hot on the 228-stripe build and 0.23 and 0.24 mV at tt
+       and ss_cold, 1.62 V, on the present core, started from the operating
+       point itself (ngspice starts a transient from the DC values), so they
+       do not show it. The deck now starts from zero and has given no value
+       yet (signoff/pending, doc/failures.rst).
      - ``make once`` (powerup_op at tt, ss_cold and ff_hot).

@@ -277,7 +277,7 @@ operating point too (ibias and ng at 0.7 V, pbias at vdd - 0.77 V, vrr and
 vrf at 0.52 V, nb at 0.73 V). With that start, negres at the three crossing corners gave a value at every
 code, temperature and supply (192 values; ``signoff sim
 benches/crossings.toml negres``, 2026-12-24, on the build with two sections
-of 2 um stripes). Starts on the bank's bias nodes as well made it worse: the same
+of 2 um stripes), and ``make crossings`` on the final build did so too. Starts on the bank's bias nodes as well made it worse: the same
 copy then failed at code 0 too.
 
 Varactor stripes made the extracted VCO 200 times slower
@@ -330,7 +330,8 @@ and 101.61 MHz/V at ff_hot, over the 90 limit.
 Cause, from the kit's model: the varactor's mismatch terms divide by the
 square root of its own area and VM, so an m copy carries the draw of one
 2 by 0.18 um stripe, about 35% (sigma) of its capacitance swing over 16
-seeds of a lone stripe, and the whole varactor then had four draws (base
+seeds (a scratch AC run of one kit varactor at tt, not kept in the
+project), and the whole varactor then had four draws (base
 and b3 segment, each side). The ss to ff spread of the swing itself is
 1.40 (the model's oxide and depletion corners, the whole C-V step lying
 inside the tune range), and the gain falls by 1.16 from code 0 to code 7 as
@@ -343,8 +344,9 @@ sections draw apart; the gate noise that reaches the tank also falls, since
 the sections' resistors are independent. The gain's sigma over the samples
 fell from 15.8 to 11.6 MHz/V at tt, and the extremes became 33.92 MHz/V
 (ss_cold sample 1) and 95.94 MHz/V (ff_hot sample 2). Second, the stripes
-became 4 um wide, whose draw is about 25% of the swing (a lone stripe over
-the same seeds), at a Q of about 12 instead of 15 at the C-V step, in 6
+became 4 um wide, whose draw is about 25% of the swing (the same scratch
+run, same seeds), at a Q of about 12 instead of 15 at the C-V step (negres
+reads 11.7 at tt, tune 0.8 V, in the CI run), in 6
 rows of 18 a side (108, b3 segment 30), with the MIM load at 12.25 um. In
 ``signoff sim signoff/ilirez.toml tuning`` at tt, ss_cold and ff_hot of
 2026-12-24, fine_tune_mismatch read 46.33 to 87.45 MHz/V (sigma 5.3 to

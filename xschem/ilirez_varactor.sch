@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {MIM-coupled MOS varactor} -160 -460 0 0 0.4 0.4 {}
-T {Stripes of 4/0.18 um: Q near 12 at 2.4 GHz at the C-V step (15 with 2 um), and a mismatch draw a third smaller than that of a 2 um stripe, which the extraction's m form gives a whole section} -160 -420 0 0 0.25 0.25 {}
+T {Stripes of 4/0.18 um: Q near 12 at 2.4 GHz at the C-V step (15 with 2 um), and a mismatch draw about 30% smaller than that of a 2 um stripe, which the extraction's m form gives a whole section} -160 -420 0 0 0.25 0.25 {}
 T {Base: 108 stripes a side (18 by 6) in two sections of 54 (rows 0 to 2 and 3 to 5), each with its own gate net, coupling MIMs and bias resistor, so that the sections draw their mismatch apart (see doc/failures.rst)} -160 -400 0 0 0.25 0.25 {}
 T {b3 segment: 30 stripes a side (5 by 6), 15 in each section; while b3 is clear its wells are parked at vdd, near its capacitance at 1.3 V} -160 -380 0 0 0.25 0.25 {}
 T {Coupling MIMs: four 17.5 um units a side (2.5 pF), two a section, about four times the mean varactor capacitance (0.5 to 0.7 pF a side)} -160 -360 0 0 0.25 0.25 {}
 T {Bottom plates face the tank, so their parasitic adds to the fixed tank capacitance only} -160 -340 0 0 0.25 0.25 {}
 T {The kit symbol writes both VM and m, which squares the finger count in ngspice, so VM alone is written here} -160 -300 0 0 0.25 0.25 {}
-T {Gate bias: 10 kohm from vref to each section gate, far above the tank resistance and fast enough for the enable step; independent resistors halve the gate noise power that reaches the tank} -160 -320 0 0 0.25 0.25 {}
+T {Gate bias: 10 kohm from vref to each section gate, far above the tank resistance and fast enough for the enable step; each section's resistor moves only its own quarter of the varactor, so the four add in power, not in amplitude} -160 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CCPL[1:0] W=17.5 L=17.5 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=gp_lo}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=tank_p}
