@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LINE := build/line/ilirez_line.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists line lvs_netlist layout extract layout_picture sim test check clean plots crossings once
+.PHONY: all netlists line lvs_netlist layout extract layout_picture sim test check clean plots crossings once model
 
 all: netlists line lvs_netlist
 
@@ -112,9 +112,32 @@ clean:
 layout_picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ilirez_core.gds doc/layout.png
 
-# Datasheet plots, from the last sign-off run and the settling runs (needs gnuplot)
+# The behavioural model compiled for ngspice, and its example deck run on the
+# card that the model bench fitted at the typical corner (signoff run, or
+# signoff sim signoff/ilirez.toml model --corner tt, writes it)
+MODEL_CARD ?= build/signoff/ilirez/spec/model/tt/ilirez_vco_fit.model
+
+build/model/ilirez_vco.osdi: model/ilirez_vco.va
+	@mkdir -p build/model
+	rm -f $@
+	openvaf -o $@ $< > build/model/openvaf.log 2>&1; cat build/model/openvaf.log
+	@test -s $@ || { echo "OpenVAF wrote no $@ (see build/model/openvaf.log)"; exit 1; }
+
+model: build/model/ilirez_vco.osdi
+	@test -s $(MODEL_CARD) || { echo "no fitted card $(MODEL_CARD): run the model bench first"; exit 1; }
+	cp $(MODEL_CARD) build/model/ilirez_vco_fit.model
+	cd build/model && ngspice -b ../../model/example.sp > example.log 2>&1; status=$$?; cat example.log; exit $$status
+
+# Datasheet plots (needs gnuplot): the model bench's run at tt, the noise
+# bench's run at tt, the start-up record of the main bench at tt and the
+# post log of the settling bench at tt. The defaults are the folders that
+# signoff run and make once leave.
+PLOT_MODEL ?= build/signoff/ilirez/spec/model/tt
+PLOT_NOISE ?= build/signoff/ilirez/spec/noise/tt
+PLOT_MAIN ?= build/signoff/ilirez/spec/main/tt/main.dat
+PLOT_SETTLING ?= $(firstword $(wildcard build/signoff/ilirez-once*/spec/settling/tt/post.log))
 plots:
-	tclsh doc/plots.tcl build/signoff/ilirez $(wildcard build/signoff/ilirez-once.sim.*settling*/spec/settling/*/post.log)
+	tclsh doc/plots.tcl $(PLOT_MODEL) $(PLOT_NOISE) $(PLOT_MAIN) $(PLOT_SETTLING)
 
 # Crossing corners, run once outside CI
 crossings: all

@@ -16,7 +16,10 @@ ven en_drive 0 pwl(0 {en_idle*vdd} {t_enable} {en_idle*vdd} {t_enable+0.2n} {vdd
 
 * Seeded white current across the tank. Its value is set below from the
 * tank's equivalent noise current, so start-up grows from a realistic level.
-ikick tank_p tank_n dc 0 ac 1 trrandom(2 10p 0 {kick_sigma} 0)
+* Each 50 ps sample is a breakpoint. Held samples of 50 ps keep the noise
+* white to 10 GHz and its density at 2.44 GHz within 5% of flat; 10 ps
+* samples cut the steps to about 2 ps and took 3.6 times as long.
+ikick tank_p tank_n dc 0 ac 1 trrandom(2 50p 0 {kick_sigma} 0)
 
 .options sparse
 
@@ -30,7 +33,7 @@ alterparam en_idle = 1
 reset
 noise v(tank_p,tank_n) ikick lin 1 2.44e9 2.44e9
 let kick_density = inoise_spectrum
-let sigma = kick_density/sqrt(2*10e-12)
+let sigma = kick_density/sqrt(2*50e-12)
 echo kick noise density $&kick_density A/rtHz, step sigma $&sigma A
 alterparam kick_sigma = $&sigma
 echo "window $&t_window" > main_timing.txt
@@ -62,6 +65,16 @@ if buffer_vpp <= 0
   quit 1
 end
 
+* Effective step over the reading window, sqrt(sum h^3 / sum h). The
+* trapezoidal rule reads a frequency low by (pi f h)^2 / 3 at a step h, about
+* 3 MHz at the 10 ps steps between breakpoints; over steps of several sizes
+* h^2 averages with weight h, and the post script undoes that warping.
+let step_end = time[1,length(time)-1]
+let step_size = step_end - time[0,length(time)-2]
+let step_in = step_end ge $&t_from
+let step_enable = sqrt(mean(step_size*step_size*step_size*step_in)/mean(step_size*step_in))
+echo "step_enable $&step_enable" >> main_timing.txt
+
 * write the record of the enable run
 let vtank = v(tank_p) - v(tank_n)
 let en = v(en)
@@ -76,6 +89,15 @@ alterparam en_idle = 1
 reset
 save v(tank_p) v(tank_n) v(out_p) v(out_n)
 tran 5p 250n 0 10p
+
+* effective step over the last 20 ns, which the post script reads
+let step_end = time[1,length(time)-1]
+let step_size = step_end - time[0,length(time)-2]
+let step_in = step_end ge 230n
+let step_settled = sqrt(mean(step_size*step_size*step_size*step_in)/mean(step_size*step_in))
+echo "step_settled $&step_settled" >> main_timing.txt
+
+* write the record of the settled run
 let vtank = v(tank_p) - v(tank_n)
 let vout = v(out_p) - v(out_n)
 linearize vtank vout

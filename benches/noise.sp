@@ -79,38 +79,51 @@ foreach code 0 8 15
     set vref_$point = $&vref_op
     destroy all
 
-    * Measure 40 cycles after 220 ns. The sentinels catch a measure that
-    * finds no event, because a failed meas keeps its old value.
+    * Measure 40 cycles after 180 ns, once the settle pulse has ended (see
+    * the tuning bench). The sentinels catch a measure that finds no event,
+    * because a failed meas keeps its old value.
     reset
-    save v(tank_p) v(tank_n)
-    tran 20p 240n 200n 20p
+    save v(tank_p) v(tank_n) v(xdut.byp)
+    tran 20p 200n 160n 20p
     let vtank = v(tank_p) - v(tank_n)
 
     * every step but the last, which ends on the stop time, must be 20 ps
     let count = length(time)
     let steps = time[1,count-2] - time[0,count-3]
     if (vecmax(steps) > 20.2e-12) | (vecmin(steps) < 19.8e-12)
-      echo "error: code $code, $point: the time step left 20 ps after 200 ns"
+      echo "error: code $code, $point: the time step left 20 ps after 160 ns"
       quit 1
     end
     let first_edge = -1
     let last_edge = -1
     let swing = -1
-    meas tran first_edge when vtank=0 rise=1 from=220n
-    meas tran last_edge when vtank=0 rise=41 from=220n
+    * The settle pulse must have ended: below 0.3 V of byp both bypass
+    * switches are off (see the tuning post script)
+    let byp_peak = -10
+    meas tran byp_peak max v(xdut.byp) from=180n to=200n
+    if byp_peak < -1
+      echo "error: code $code, $point: no reading of byp after 180 ns"
+      quit 1
+    end
+    if byp_peak > 0.3
+      echo "error: code $code, $point: settle pulse still on, byp at $&byp_peak V after 180 ns"
+      quit 1
+    end
+    meas tran first_edge when vtank=0 rise=1 from=180n
+    meas tran last_edge when vtank=0 rise=41 from=180n
     * The extreme samples of a 20 ps record lie up to 1.2% inside the peaks,
     * so v0 may read low and the tank term up to 0.1 dB high.
-    meas tran swing pp vtank from=220n to=240n
+    meas tran swing pp vtank from=180n to=200n
     if first_edge < 0
-      echo "error: code $code, $point: no first rising crossing after 220 ns"
+      echo "error: code $code, $point: no first rising crossing after 180 ns"
       quit 1
     end
     if last_edge < 0
-      echo "error: code $code, $point: fewer than 41 rising crossings after 220 ns"
+      echo "error: code $code, $point: fewer than 41 rising crossings after 180 ns"
       quit 1
     end
     if swing < 0.2
-      echo "error: code $code, $point: swing of $&swing V after 220 ns, so the VCO is not oscillating"
+      echo "error: code $code, $point: swing of $&swing V after 180 ns, so the VCO is not oscillating"
       quit 1
     end
     let f_warped = 40/(last_edge - first_edge)
@@ -226,6 +239,24 @@ foreach code 0 8 15
     quit 1
   end
   set svt = $&svt
+  destroy all
+
+  * Both spectra from 10 kHz to 10 MHz, for the datasheet's terms against
+  * offset. A swept .noise leaves its integrated noise as the current plot,
+  * so the densities are read from noise1, the first plot after destroy.
+  set wr_vecnames
+  set wr_singlescale
+  reset
+  noise v(gate_mean) iprobe dec 10 1e4 1e7
+  setplot noise1
+  let svn_spectrum = onoise_spectrum^2
+  wrdata noise_gate_c{$code}.txt svn_spectrum
+  destroy all
+  reset
+  noise v(xdut.tail) iprobe dec 10 1e4 1e7
+  setplot noise1
+  let svt_spectrum = onoise_spectrum^2
+  wrdata noise_tail_c{$code}.txt svt_spectrum
   destroy all
 
   * short-circuit noise current of the core at f0

@@ -10,10 +10,12 @@ xline tank_p tank_n ilirez_line
 ven en_drive 0 {vdd}
 
 * Differential damping across the tank ports. At the operating point it is
-* switched out (1 Tohm, as negres sees the tank); in the transient 20 ohm
-* keeps the pair, whose negative conductance is below 20 mS, from starting to
-* oscillate, so the transient can settle to the balanced point. At DC the line
-* ties the two ports, so no DC current flows in it.
+* switched out (1 Tohm, as negres sees the tank). In the transient 1 ohm holds
+* the tank's differential mode far below the pair's negative resistance, so
+* the transient settles to the balanced point. With 20 ohm, near the line's
+* 24 ohm of reactance, that mode stayed lightly damped and held the steps to
+* a few ns, and a tt run at 1.98 V had not reached 0.1 ms after 20 minutes.
+* At DC the line ties the two ports, so no DC current flows in either.
 rdamp tank_p tank_n 1e12
 
 .options klu gminsteps=0
@@ -36,14 +38,21 @@ foreach code 0 15
   * value is set to 0 first, because ngspice starts a transient from the
   * operating point of the DC values, not from the waveforms at time 0; the
   * transient then starts from the all-zero state. The mirror gate's
-  * noise filter settles over about a millisecond; with ngspice's default
-  * current and charge tolerances the transient keeps 7 ns steps all the way,
+  * noise filter settles over about a millisecond; with KLU and ngspice's
+  * default current and charge tolerances the transient kept 7 ns steps,
   * so the transient alone runs with looser ones (the operating point above
-  * keeps the defaults). Its step is held to 0.2 us: with the 1 us default, a
-  * run at tt, -40 C, 1.98 V stopped near 45 us with a time step too small at
-  * ibias, where a run held to 10 ns passed smoothly.
+  * keeps the defaults). Its step is held to 0.2 us; with the 1 us default
+  * a run at tt, -40 C, 1.98 V stopped near 45 us with a time step too small
+  * at ibias. The transient solves with ngspice's own sparse solver, not
+  * KLU: with KLU, code 0 at ss_cold and ff_hot needed about 38 Newton
+  * iterations a time point and held the step near 1.2 ns from 1 us on
+  * (4 us of transient took 2133 time points at ff_hot, -40 C, 1.62 V,
+  * against 36 with the sparse solver), and one run stopped with "out of
+  * range for cosh" in the varactor. The operating point above is found
+  * with KLU, as negres finds it.
   option abstol=1e-10 chgtol=1e-12
-  alter rdamp = 20
+  option sparse
+  alter rdamp = 1
   foreach source vdd vload vb3 vb2 vb1 vb0 vtune ven
     let level = @{$source}[dc]
     alter @{$source}[pwl] = [ 0 0 1e-6 $&level ]
@@ -55,5 +64,8 @@ foreach code 0 15
   tran 1u 3m 2.9m 0.2u
   wrdata powerup_tran_{$code}.dat all
   destroy all
+  * back to KLU and ngspice's default tolerances for the next code's
+  * operating point
+  option klu abstol=1e-12 chgtol=1e-14
 end
 .endc

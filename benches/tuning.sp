@@ -39,15 +39,19 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
     alterparam code = $code
     reset
-    save v(tank_p) v(tank_n) v(out_p) v(out_n) v(xdut.vref)
+    save v(tank_p) v(tank_n) v(out_p) v(out_n) v(xdut.vref) v(xdut.byp)
 
-    * Keep the last 20 ns. After the kick the step stays at 20 ps, and
-    * the measurement undoes the trapezoidal rule's frequency warping there.
-    tran 20p 240n 220n 20p
+    * Keep the last 20 ns. The settle pulse has ended by 180 ns (byp below
+    * 0.17 V in runs at tt, ss_cold and ff_hot), and the post script fails a
+    * record in which byp passes 0.3 V. After the kick the step stays at
+    * 20 ps, and the measurement undoes the trapezoidal rule's frequency
+    * warping there.
+    tran 20p 200n 180n 20p
     let vtank = v(tank_p) - v(tank_n)
     let vout = v(out_p) - v(out_n)
     let vref = v(xdut.vref)
-    wrdata tuning_c{$code}_{$end}.dat vtank vout vref
+    let byp = v(xdut.byp)
+    wrdata tuning_c{$code}_{$end}.dat vtank vout vref byp
     echo code $code tune end $end written
     destroy all
   end

@@ -12,37 +12,147 @@ synthesizer's divide-by-2.
 Every figure in this datasheet is simulated on the project's extraction of
 the drawn core (``make extract``: capacitance of every wire, fingers and
 varactor stripes merged) with the tapered line attached, unless it says
-otherwise. The tables come from the full sign-off run ``signoff run
+otherwise. The tables of rows come from the full sign-off run ``signoff run
 signoff/ilirez.toml`` that ``.ci/run`` made on a clean clone of commit
-1816b32 on 2026-12-24 (the CI run; the run of 813f055 that day gave
-the same table); the other figures name the run that made them. Figures marked "schematic" come from the leaf netlists of
-xschem with the extracted wire loads of ``spice/ilirez_core.spice``.
+078abd5 on 2026-12-25 (the CI run; the README gives its time, which
+exceeded CI's CPU budget); the other figures name the run that made them.
+Figures marked "schematic" come from the leaf netlists of xschem with the
+extracted wire loads of ``spice/ilirez_core.spice``, and figures marked
+"model" from the Verilog-A model (see Model).
 
-Resonator
----------
+Results
+-------
 
-The tank follows the capacitor-loaded tapered half-resonator of *60 GHz
-Tapered Transmission Line Resonators* (Marcu and Niknejad, section 2.3.3).
-At 60 GHz the line is a large part of a quarter wave and stores much of the
-tank's electric energy. At 2.44 GHz a quarter wave in oxide is about 15 mm,
-so only the inductive end of the line is kept, 25 degrees from the short,
-and the MIM load, the bank, the varactor and the devices carry the
-capacitance. The taper keeps the principle of section 2.1: wide conductors
-with a wide gap where the current peaks (at the short), narrow ones with a
-tight gap toward the tank, where the voltage peaks. Here the characteristic
-impedance therefore rises from 25 ohm at the short to 101 ohm at the tank
-end, the opposite of the 60 GHz optimum, because the line is only the
-inductor and electric energy in it works against its Q.
+The table gives every row of the specification on the extracted core, worst
+over the corners tt, ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot
+(ff, 1.98 V, 85 C, passives low), and over the mismatch samples at tt where a
+row has them. The start-up rows include runs at -40 C and 85 C and at 1.62 V
+and 1.98 V of each corner. All figures are from the CI run (see above).
 
-The line is a bench model written by ``line/taper.tcl``: a 16-section RLGC
-ladder whose loss is scaled to give Q = 15.0 at 2.44 GHz and whose impedance
-is scaled to 1.6 nH there. Its values are the same at every corner. A uniform
-line of the same length, inductance and loss model reaches Q = 14.3. The
-line's reactance-slope factor (w/X) dX/dw is 1.069 at 2.44 GHz, against 1 for
-a lumped inductor and 2 theta / sin 2 theta = 1.139 for a uniform line. Against
-a lumped inductor of the same inductance the line therefore scales the
-fine-tuning range by 2/(1 + 1.069) = 0.967, where a uniform line would give
-0.935.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 20 10 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+   * - Frequency at code 8, tune 0.8 V, from enable
+     - 2380 to 2500
+     - 2414.8
+     - MHz
+     - tt
+   * - Frequency at code 8, tune 0.8 V, over corners
+     - 2240 to 2640
+     - 2391.4 to 2438.8
+     - MHz
+     - ss_cold, ff_hot
+   * - Coverage margin of 2380 to 2500 MHz
+     - at least 0
+     - 13.60
+     - MHz
+     - ss_cold
+   * - Coverage margin, 5 mismatch samples
+     - at least 0
+     - 15.60
+     - MHz
+     - tt sample 1
+   * - Fine-tune gain, every code
+     - 30 to 90
+     - 52.5 to 81.3
+     - MHz/V
+     - ss_cold, ff_hot
+   * - Fine-tune gain, 5 mismatch samples
+     - 30 to 90
+     - 54.4 to 78.1
+     - MHz/V
+     - tt samples 1, 2
+   * - Buffer swing into the divider input
+     - at least 400
+     - 1446
+     - mVpp
+     - ff_hot
+   * - Pair conductance over the rest of the tank loss
+     - at least 2
+     - 2.49
+     -
+     - ss_cold, 85 C, 1.62 V
+   * - Same, 20 mismatch samples
+     - at least 2
+     - 3.11
+     -
+     - tt sample 13
+   * - Amplitude error 100 ns after enable
+     - at most 10
+     - 2.73
+     - %
+     - ss_cold
+   * - Lowest supply keeping the tail within 5%
+     - at most 1.62
+     - 1.587
+     - V
+     - ss_cold
+   * - Supply power of core, buffer and bias
+     - at most 12
+     - 7.25
+     - mW
+     - tt
+   * - Phase noise at 1 MHz, estimate
+     - at most -108
+     - -111.65
+     - dBc/Hz
+     - tt
+   * - Phase noise at 1 MHz, estimate, stretch
+     - at most -115
+     - -111.65 (missed)
+     - dBc/Hz
+     - tt
+   * - Model frequency against the extracted VCO
+     - at most 1
+     - 0.433
+     - %
+     - ff_hot, code 0, 1.3 V
+
+The stretch row gates nothing and is missed by 3.4 dB (see Phase noise
+estimate). The pending list, signoff/pending, gives every row that is not
+met with its reason.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Note
+   * - supply, vdd to vss
+     - 1.62 to 1.98 V
+     - one supply for core, buffer and bias
+   * - temperature
+     - -40 to 85 C
+     -
+   * - reference current into ibias
+     - 100 uA
+     - sets the 2.4 mA core tail and the 1.2 mA buffer tail
+   * - tune voltage
+     - 0.3 to 1.3 V
+     - through about 1 kohm of source resistance in every bench
+   * - band code b3 to b0
+     - 0 to 15
+     - static CMOS levels; code 0 is the highest band
+   * - load on out_p, out_n
+     - the clock input of a CML divide-by-2
+     - the benches' divider_load, with its wire
+   * - line at tank_p, tank_n
+     - ilirez_line, 1.6 nH, Q 15 at 2.44 GHz
+     - the bench model of the tapered line
+
+The process corners of the sign-off are tt at 1.8 V and 27 C, ss at 1.62 V
+and -40 C with the resistors and capacitors high, and ff at 1.98 V and 85 C
+with them low. ``make crossings`` adds three corners where these ranges
+cross (see Crossing corners).
 
 Ports
 -----
@@ -82,6 +192,99 @@ Ports
      - output
      - CML
      - to the divider input
+
+Resonator
+---------
+
+The tank follows the capacitor-loaded tapered half-resonator of *60 GHz
+Tapered Transmission Line Resonators* (Marcu and Niknejad, section 2.3.3).
+At 60 GHz the line is a large part of a quarter wave and stores much of the
+tank's electric energy. At 2.44 GHz a quarter wave in oxide is about 15 mm,
+so only the inductive end of the line is kept, 25 degrees from the short,
+and the MIM load, the bank, the varactor and the devices carry the
+capacitance. The taper keeps the principle of section 2.1: wide conductors
+with a wide gap where the current peaks (at the short), narrow ones with a
+tight gap toward the tank, where the voltage peaks. Here the characteristic
+impedance therefore rises from 25 ohm at the short to 101 ohm at the tank
+end, the opposite of the 60 GHz optimum, because the line is only the
+inductor and electric energy in it works against its Q.
+
+The line is a bench model written by ``line/taper.tcl``: a 16-section RLGC
+ladder whose loss is scaled to give Q = 15.0 at 2.44 GHz and whose impedance
+is scaled to 1.6 nH there. Its values are the same at every corner. A uniform
+line of the same length, inductance and loss model reaches Q = 14.3. The
+line's reactance-slope factor (w/X) dX/dw is 1.069 at 2.44 GHz, against 1 for
+a lumped inductor and 2 theta / sin 2 theta = 1.139 for a uniform line. Against
+a lumped inductor of the same inductance the line therefore scales the
+fine-tuning range by 2/(1 + 1.069) = 0.967, where a uniform line would give
+0.935.
+
+Changes from the 60 GHz design
+------------------------------
+
+The resonator comes from *60 GHz Tapered Transmission Line Resonators*
+(Marcu and Niknejad). The table gives what changed on the way to this band
+and process, and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 30 40
+
+   * - Item
+     - 60 GHz design
+     - Ilirez
+     - Reason
+   * - Band and process
+     - 60 GHz, digital 90 nm CMOS with no RF options, top metal only
+       (section 2.3.1)
+     - 2.44 GHz, SKY130
+     - The ISM band of a low-power radio. At 2.44 GHz a quarter wave in
+       oxide is about 15 mm, against about 0.6 mm at 60 GHz.
+   * - Line length
+     - a quarter wave, or its shorted half with the open half replaced by
+       a MIM capacitor (section 2.3.3)
+     - 25 degrees from the short, 1.6 nH at 2.44 GHz
+     - A quarter wave would not fit. Only the inductive end is kept, and
+       the MIM load, the bank, the varactor and the devices carry the
+       tank's capacitance.
+   * - Taper profile
+     - wide conductors and gap at the short, narrow and tight toward the
+       open end, from a numerical optimization of Q with Z0 left free
+       (sections 2.1 and 2.3.2)
+     - the same principle, with Z0 rising exponentially from 25 ohm at the
+       short to 101 ohm at the tank end
+     - The principle of section 2.1 holds. At 60 GHz the line's open half
+       must store electric energy, so its Z0 is low there. Here the line is
+       only the inductor, and electric energy and shunt loss near the tank
+       work against its Q (section 2.2), so Z0 is high at the tank end.
+   * - Load
+     - a lumped MIM capacitor of Q 40 in place of the open half (sections
+       2.3.3 and 2.4)
+     - ilirez_mimload, two 12.25 um cap_mim_m3_1 anti-parallel across the
+       tank, with the bank and the MIM-coupled varactor beside it
+     - The load is the fixed capacitance that sets the band, so it was
+       trimmed to re-centre the band on the extraction (doc/failures.rst).
+       Anti-parallel plates give both tank nodes the same bottom-plate
+       parasitic.
+   * - Loss model
+     - RLGC per width and gap from EM simulation of the 90 nm stack,
+       tapered Q just over 15, more than 60% above the best uniform line
+       (sections 2.3 and 2.4, Table 2.1)
+     - series loss as Z0 and shunt loss as 1/Z0 per radian, scaled to give
+       Q = 15.0 at 2.44 GHz, the same at every corner; a uniform line of
+       the same length and loss model gives 14.3
+     - The line is a bench model outside the layout, so its Q is the
+       specification's, not an EM result. At 25 degrees the taper can win
+       back only the uniform line's dispersion and shunt loss, about 5%,
+       not the 60% of a quarter wave.
+   * - Use in the VCO
+     - resonator measured alone; the tapered half-resonator found no better
+       than a single-turn octagonal inductor at 60 GHz (section 2.5)
+     - the tank of a complementary cross-coupled VCO with a 4-bit bank and
+       fine tuning
+     - The line's reactance-slope factor, 1.069, narrows the fine-tune
+       range by 3% against a lumped inductor of the same inductance
+       (see Resonator).
 
 Blocks
 ------
@@ -215,14 +418,29 @@ Tuning
 
 .. image:: tuning.png
 
-The plot gives, for each code, the frequencies at vtune 0.3 V and 1.3 V,
-from the tuning bench at every corner. It is still drawn from the
-schematic's sign-off run of 2026-12-23 (``make plots`` needs gnuplot, which
-this machine lacks); the table below is the extracted core's. Every code and tune end starts from
-its own enabled balanced point with a 1 ns current pulse, and is read over
-the last 20 ns of 240 ns, after the settle pulse has ended. A reading fails
-when its amplitude moves by more than 1% or its frequency by more than
-0.5 MHz between the last two 10 ns windows.
+The plot gives the frequency against the tune voltage at tt for every code,
+as lines from the model and as points from the extracted VCO at the model
+bench's comparison points (codes 0, 1, 2, 4, 8 and 15, at 0.3, 0.8 and
+1.3 V). Both come from ``signoff sim signoff/ilirez.toml model --corner tt``
+of 2026-12-24 (commit b4f551a). The dashed lines mark 2380 and 2500 MHz.
+
+.. image:: kvco.png
+
+The local fine-tune gain of the same model run, between tune points 0.25 V
+apart, peaks near 0.9 V, where the varactor's C-V step lies. The
+specification holds the gain averaged over 0.3 to 1.3 V, which the table
+below gives from the tuning bench.
+
+The tuning bench reads, for every code, the frequency at vtune 0.3 V and
+1.3 V, at every corner. Every code and tune end starts from its own enabled
+balanced point with a 1 ns current pulse, and is read over the last 20 ns
+of 200 ns, after the settle pulse has ended (its switch drive is below
+0.17 V by 180 ns in scratch runs of 2026-12-25: code 8 at tt, codes 0 and
+15 at ss_cold and ff_hot). A reading fails when byp passes 0.3 V in its
+record (below that, both bypass switches see a gate-source voltage of
+-0.14 V or less, since their sources sit at 0.446 V or more at code 8,
+0.8 V), and when its amplitude moves by more than 1% or its
+frequency by more than 0.5 MHz between the last two 10 ns windows.
 
 The tuning and phase-noise transients run at a fixed 20 ps step. The
 trapezoidal rule at a fixed step h turns an oscillation at f into one at fd
@@ -249,13 +467,13 @@ every corner (see Start-up and power).
      - 2583 to 2643
      - 2584 to 2662
    * - code 15, 0.3 to 1.3 V (MHz)
-     - 2249 to 2312
+     - 2249 to 2313
      - 2215 to 2271
      - 2283 to 2355
    * - fine-tune gain over the codes (MHz/V)
-     - 60.2 to 72.3
+     - 60.3 to 72.3
      - 52.5 to 63.5
-     - 68.4 to 81.2
+     - 68.4 to 81.3
    * - coverage margin of 2380 to 2500 MHz (MHz)
      - 18.6
      - 13.6
@@ -269,9 +487,9 @@ every corner (see Start-up and power).
      - 0.59
      - 0.40
    * - buffer swing, differential (mVpp)
-     - 1648 to 1666
-     - 1743 to 1789
-     - 1447 to 1495
+     - 1634 to 1666
+     - 1742 to 1788
+     - 1446 to 1495
 
 The table comes from the CI run. The feed-inductance estimate is the 3 MHz
 by which the bank feed's 0.09 nH lowers code 15 (doc/layout.rst); no
@@ -303,21 +521,36 @@ Start-up and power
 
 The main bench enables the VCO at 10 ns, at code 8 and 0.8 V, with a seeded
 white current across the tank sized from its equivalent noise current in
-``.noise``. At tt the oscillation is full about 20 ns after enable (plot,
-still from the schematic's sign-off run of 2026-12-23).
+``.noise``. Each sample of that current is held for 50 ps, so the noise is
+white to 10 GHz and its density at 2.44 GHz lies within 5% of flat. At tt
+the oscillation is full about 20 ns after enable (plot, from ``signoff sim
+signoff/ilirez.toml main --corner tt`` of 2026-12-24 on the extracted core,
+commit de6ef8a, whose kick held each sample for 10 ps; a 60 ns scratch run
+with 50 ps samples gave the same envelope within 2% over its first 50 ns).
 It reads the frequency over the last 20 ns of a 510 ns run, and compares it
 with a 250 ns run of the same code and tune started from the enabled
-operating point, with the same kick and the same 10 ps step. The bench
-fails when the two differ by more than 1 MHz. The amplitude of that second
-run is the final amplitude against which the amplitude 100 ns after enable
-is judged.
+operating point, with the same kick. The bench fails when the two differ by
+more than 1 MHz. The amplitude of that second run is the final amplitude
+against which the amplitude 100 ns after enable is judged.
+
+Both runs step at most 10 ps. Every sample edge of the kick is a breakpoint,
+after which ngspice starts again from 1 ps, so the steps repeat a pattern
+of 1 to 10 ps. The deck writes the effective step of each reading window,
+the square root of the sum of h^3 over the sum of h (8.61 ps for both runs
+at every corner in the CI run), and the post
+script undoes the trapezoidal warping at that step, as the tuning bench does
+at its fixed step. Uncorrected, the reading would lie about 3.4 MHz low. In
+scratch runs of the 250 ns transient at tt on 2026-12-25, the corrected
+reading was 2415.06 MHz, against 2414.62 MHz at a 2.5 ps maximum step
+(corrected at its effective 2.42 ps), and the earlier kick of 10 ps samples,
+read without a correction as the bench then did, gave 2415.05 MHz.
 
 In the CI run the enable reading at code 8 and 0.8 V was 2414.8 MHz at tt,
-2391.7 MHz at ss_cold and 2438.7 MHz at ff_hot, and it lay 0.23, 0.19 and
-0.12 MHz from the reading from the enabled operating point. The amplitude
-100 ns after enable was within 0.73%, 2.77% and 0.56% of the final
-amplitude. The supply power of core, buffer and bias was 7.24 mW at tt
-(6.16 mW at ss_cold, 8.37 mW at ff_hot).
+2391.4 MHz at ss_cold and 2438.8 MHz at ff_hot, and it lay 0.23, 0.12 and
+0.13 MHz from the reading from the enabled operating point. The amplitude
+100 ns after enable was within 0.71%, 2.73% and 0.57% of the final
+amplitude. The supply power of core, buffer and bias was 7.25 mW at tt
+(6.16 mW at ss_cold, 8.36 mW at ff_hot).
 
 Two slow filters sit in the bias (see Bias below): the 2 Mohm tail gate line
 and the 1 Mohm vref filter. When en is low, and for about 170 ns after it
@@ -335,15 +568,70 @@ varactor coupling MIMs no longer reaches a high-impedance node.
 The ``settling`` bench of ``benches/once.toml`` (``make once``) runs 1.2 us
 from enable and reads the frequency in 10 ns windows stepped by 5 ns against
 a 250 ns run from the enabled operating point. In its run of 2026-12-24 at
-tt on the extracted core (commit 477628a), the frequency stays within 1 MHz
-of the reference, 2415.05 MHz, from 160 ns after enable on. It lies 2.7 MHz
-low at 100 ns, crosses the reference near 290 ns, peaks 0.22 MHz high near
-350 ns, and levels out at 2414.76 to 2414.78 MHz from 600 ns to 1.15 us,
+tt on the extracted core (``signoff sim benches/once.toml settling --corner
+tt``, commit de6ef8a, the plot above), the frequency stays within 1 MHz of
+the reference, 2415.05 MHz, from 160 ns after enable on. It lies 2.7 MHz
+low at 100 ns, crosses the reference near 290 ns, peaks 0.24 MHz high near
+345 ns, and levels out at 2414.76 to 2414.77 MHz from 600 ns to 1.18 us,
 0.29 MHz below the reference: the two runs keep slightly different charges
 on the slow filters, and the main bench's 1 MHz rule holds them to that.
-The plot above is still the schematic's run of 2026-12-23 (55 ns to 1 MHz);
-the same bench at ss_cold was run then on the schematic (365 ns) and has not
-been repeated on the extraction.
+The same bench at ss_cold was run on the schematic on 2026-12-23 (365 ns to
+1 MHz) and has not been repeated on the extraction.
+
+Supply pushing and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The main bench was run at tt, code 8 and tune 0.8 V, at the ends of the
+supply and temperature ranges (``signoff sim signoff/ilirez.toml main
+--corner tt --at vdd=1.62,1.98`` and ``--at temp=-40,85``, 2026-12-24,
+commit de6ef8a, on the extracted core). The frequency is read from enable
+and from the enabled operating point, and the middle row is the tt run of
+the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply (V), temperature (C)
+     - from enable (MHz)
+     - from the operating point (MHz)
+     - amplitude (V peak)
+     - buffer swing (mVpp)
+     - power (mW)
+   * - 1.62, 27
+     - 2416.7
+     - 2416.9
+     - 0.901
+     - 1584
+     - 6.33
+   * - 1.80, 27
+     - 2414.8
+     - 2415.0
+     - 0.918
+     - 1644
+     - 7.24
+   * - 1.98, 27
+     - 2413.3
+     - 2413.5
+     - 0.935
+     - 1697
+     - 8.20
+   * - 1.80, -40
+     - 2425.7
+     - 2425.8
+     - 0.988
+     - 1707
+     - 7.17
+   * - 1.80, 85
+     - 2405.2
+     - 2405.5
+     - 0.854
+     - 1589
+     - 7.31
+
+The supply pushing is -9.4 MHz/V over 1.62 to 1.98 V, so 1 mV of supply
+ripple moves the carrier by about 9 kHz. The frequency falls by 0.16 MHz/K
+(-67 ppm/K) from -40 to 85 C, 20 MHz in all, about 0.3 V of fine tune at
+code 8, which the synthesizer's loop follows once a code is chosen.
 
 Phase noise estimate
 --------------------
@@ -386,12 +674,13 @@ vtune, so that share is taken out with kv:
 
 K_tail = (f_105 - f_95 + kv (vref_105 - vref_95)) / (vt_105 - vt_95)
 
-Every transient is 240 ns from its own enabled balanced point with the same
+Every transient is 200 ns from its own enabled balanced point with the same
 1 ns kick, at a fixed 20 ps step with the warping undone (see Tuning), and
-is read over 40 cycles after 220 ns. The extreme samples at that step lie
+is read over 40 cycles after 180 ns. The extreme samples at that step lie
 up to 1.2% inside the peaks, so V0 may read low and the tank term up to
 0.1 dB high. A measure that finds no
-crossing, or a swing under 0.2 V, fails the run. Taking the active noise at
+crossing, a swing under 0.2 V, or byp above 0.3 V after 180 ns fails the
+run. Taking the active noise at
 the balanced point, where every device conducts, makes the estimate
 pessimistic. Below code 8
 the parked b3 varactor segment also sees vref, against vdd, and kv does not
@@ -408,18 +697,18 @@ At tt, from the CI run, extracted:
      - code 15
    * - tank term (dBc/Hz)
      - -124.0
-     - -124.4
+     - -124.3
      - -124.5
    * - varactor bias term (dBc/Hz)
-     - -121.2
+     - -121.1
      - -120.1
      - -120.7
    * - tail and bias low-frequency term (dBc/Hz)
      - -112.5
      - -115.1
-     - -117.6
+     - -117.7
    * - total (dBc/Hz)
-     - -111.7
+     - -111.6
      - -113.5
      - -115.4
    * - R_p (ohm) and Q
@@ -427,24 +716,24 @@ At tt, from the CI run, extracted:
      - 270, 11.6
      - 236, 10.8
    * - K_tail (MHz/V)
-     - 963
-     - 716
-     - 531
+     - 964
+     - 715
+     - 530
    * - frequency change from 95 to 105 uA (MHz)
-     - -19.99
+     - -20.02
      - -16.22
-     - -12.78
+     - -12.76
    * - vref share taken out, kv dvref (MHz)
-     - 3.53
+     - 3.54
      - 3.99
-     - 3.70
+     - 3.71
 
 S_vt is 1.22e-17 V^2/Hz (3.49 nV/rtHz) at every code, and the tail net
 moves by -17.1 mV from 95 to 105 uA. The feed wire reads 0.0658 ohm (0.0593
 at ss_cold, 0.0621 at ff_hot) and the pair's negative conductance 13.4 mS.
-The worst code is 0 at every corner: -111.7 dBc/Hz at tt, -112.5 dBc/Hz at
+The worst code is 0 at every corner: -111.6 dBc/Hz at tt, -112.6 dBc/Hz at
 ss_cold and -111.7 dBc/Hz at ff_hot, so the specification's -108 dBc/Hz
-holds with 3.7 dB to spare on the extraction. The stretch goal of
+holds with 3.6 dB to spare on the extraction. The stretch goal of
 -115 dBc/Hz at tt is missed at codes 0 and 8.
 
 The low-frequency term is still the largest at codes 0 and 8. It fell by
@@ -452,8 +741,31 @@ The low-frequency term is still the largest at codes 0 and 8. It fell by
 is now the thermal and flicker noise of the 24 tail units themselves, which
 no gate filter removes. The next steps would be tail units of lower
 transconductance (longer, at some cost in headroom) or less AM-to-PM
-conversion toward code 0, where K_tail is largest. The varactor-bias term is next, at
--117.6 dBc/Hz at ff_hot, code 8.
+conversion toward code 0, where K_tail is largest. The varactor-bias term
+is next, at -117.6 dBc/Hz at ff_hot, code 8.
+
+.. image:: noise.png
+
+The plot gives the three terms and their sum against the offset at tt and
+code 0, the worst code, from ``signoff sim signoff/ilirez.toml noise
+--corner tt`` of 2026-12-24 (commit de6ef8a, extracted). It is an estimate,
+drawn from the ``.noise`` spectra of the mean varactor gate and of the tail
+net with the same kv, K_tail, R_p, Q and amplitude as the 1 MHz figure, which
+the plot script checks against the bench's own terms within 0.1 dB. The
+tail and bias term sets the total at every offset of the plot, from 10 kHz
+to 10 MHz. The frequency-noise terms use the static pushing at every offset;
+``pushing_fm`` (see below) found the dynamic pushing at 1 MHz 0.87 of the
+static against the tail current.
+
+The estimate leaves out three sources. The reference current comes from an
+ideal source in the benches; a real reference's noise reaches the tail
+through the 3 kHz gate filter, about 50 dB down at 1 MHz, as the reference
+diode's does (less than 0.1% of the tail net's noise, see Bias). The supply
+is noiseless; through the pushing of -9.4 MHz/V (see Supply pushing and
+temperature), a supply with 10 nV/rtHz at 1 MHz would add a term of about
+-143 dBc/Hz. The buffer's and the divider's noise reaches the tank only
+through the buffer's input devices, which are part of the core and so of
+S_i.
 
 Checks of the low-frequency term
 --------------------------------
@@ -558,6 +870,185 @@ value. Its worst, 2.32 at ff with the passives high, 85 C and 1.62 V, is the
 thinnest start-up margin of the design. The first version of the circuit
 missed coverage and start-up at these corners, and the -40 C runs once
 failed to find their operating point (see doc/failures.rst).
+
+Model
+-----
+
+``model/ilirez_vco.va`` is a Verilog-A model of the VCO for synthesizer
+simulations. It gives the frequency and the tank amplitude against the band
+code and the tune voltage, and drives a sine of that frequency and amplitude
+on out_p and out_n. It is continuous-time only: the phase is a ``ddt``
+state, and it uses none of ``cross``, ``timer``, ``transition``, ``idtmod``
+or ``absdelay``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - out_p, out_n
+     - a differential sine about vdd/2 of peak-to-peak amplitude amon,
+       through 50 ohm (``rout``)
+   * - vtune
+     - tune voltage
+   * - b3, b2, b1, b0, en
+     - band code and enable, high above vdd/2
+   * - vdd, vss
+     - supply, read for the logic threshold and the output level
+   * - fmon
+     - the frequency in GHz, as a voltage
+   * - amon
+     - the tank's peak differential amplitude in V, 0 when en is low
+
+The model reads like the tank it stands for. At each of two drive
+amplitudes A1 and A2 (0.8 and 1.1 V peak, differential) the tank
+capacitance is
+
+C_tank = C_fix + sum over the bits of (C_on or C_off) + C_var(vtune)
+
+with C_var(v) = C_mid + C_span tanh((v - v0) / v_s) + k (v - v0), a set of
+its own for b3 low and for b3 high (the b3 varactor segment). The frequency
+is f = 1 / (2 pi sqrt(L (C_line + C_tank))), where L and C_line are the
+line's inductance and the small shunt capacitance that gives its
+reactance slope. The tank loss is the line's conductance, G_ref (f_ref /
+f)^n, plus the core's fixed loss, the bank's on or off loss per bit and the
+varactor's loss as a line in vtune, and R_p is its inverse. The pair's
+fundamental current I(A) is a straight line through its values at A1 and
+A2, and the amplitude is the A at which I(A) R_p = A. C_tank is
+interpolated in A between A1 and A2, and four passes settle f and A
+together.
+
+Fit
+~~~
+
+Every parameter comes from block simulations at the same corner, in the
+``model`` bench of signoff/ilirez.toml (``tclsh model/fit.tcl``). The bench
+simulates through the corner's header and netlist that ``signoff`` gives
+it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Netlist
+     - Gives
+   * - AC of the line alone, 2.2 to 2.7 GHz
+     - ilirez_line
+     - L and C_line from the susceptance, G_ref and n from the conductance
+   * - the core at its operating point, code 0, tune 0.8 V
+     - extracted ilirez_core
+     - tank common mode, vref and pair current; the core's small-signal
+       loss without the pair (the pair's current read across its drawn feed
+       resistors); the small-signal capacitance at codes 0 and 7
+   * - the core driven across its tank ports at A1 and A2, 2.5 GHz
+     - extracted ilirez_core
+     - the core's large-signal capacitance and in-phase current at each
+       amplitude
+   * - the varactor driven at A1 and A2, vtune 0.3 to 1.3 V in 0.1 V
+       steps, b3 low and high
+     - ilirez_varactor, at the core's vref
+     - C_var(v) and the varactor's loss
+   * - the bank driven at A1 and A2, every bit off, then on
+     - ilirez_bank
+     - the off capacitance and the loss of a unit
+
+Every driven run is read over whole periods at a fixed 20 ps step with the
+step's warping undone, and fails when the last two spans of 25 (blocks) or
+50 (core) periods differ by more than 0.1%. The unit step of the bank, the
+capacitance that a unit adds when on, is taken from the drawn core between
+codes 0 and 7, because the feeds of the drawn bank take some of it: at tt
+the drawn core gives 55.6 fF a unit where the bank alone gives 58.4 fF.
+C_fix is the core's large-signal capacitance at code 0 and 0.8 V less the
+bank's off units and C_var there. The pair's current at each amplitude is
+the part of the driven core's in-phase current that the core's loss does
+not take. The bench then compiles the model with OpenVAF, runs it over
+every code at vtune 0.3, 0.55, 0.8, 1.05 and 1.3 V, and runs the extracted
+VCO with the line at codes 0, 1, 2, 4, 8 and 15 and vtune 0.3, 0.8 and
+1.3 V, each from its own enabled operating point with a 1 ns kick, read over
+the last 20 ns of 200 ns once its frequency and amplitude have settled. As
+in the tuning bench, a record in which byp passes 0.3 V fails the run. It
+prints the worst frequency error, which the specification holds to 1% at
+every corner, and the worst amplitude error beside it.
+
+Agreement
+~~~~~~~~~
+
+The model bench's runs of 2026-12-24 (``signoff sim signoff/ilirez.toml
+model`` at each corner, commit b4f551a) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - worst frequency error (%)
+     - worst amplitude error (%)
+     - line inductance (nH)
+     - pair current (mA)
+   * - tt
+     - 0.326 (code 0, 1.3 V)
+     - 3.1 (code 15, 0.3 V)
+     - 1.560
+     - 2.40
+   * - ss_cold
+     - 0.197 (code 0, 1.3 V)
+     - 4.2 (code 15, 0.3 V)
+     - 1.560
+     - 2.25
+   * - ff_hot
+     - 0.433 (code 0, 1.3 V)
+     - 2.6 (code 0, 0.3 V)
+     - 1.560
+     - 2.46
+
+The CI run (commit 078abd5) read the same worst frequency errors, 0.197%
+at the best corner to 0.433% at ff_hot, and its bank fault (bits 0 and 3
+swapped in the bank's schematic and drawing) failed model_agreement, at
+11.5% to 14.2%. The tuning plot (see Tuning) shows the model against the
+extracted VCO at tt.
+
+The frequency error is largest at code 0 and vtune 1.3 V, where the model
+reads high, and it is smallest at 0.8 V, where C_fix was fitted. The
+varactor's block run drives it differentially with a sine about a fixed
+common mode, while in the running VCO the tank also swings in common mode
+at twice the frequency and carries harmonics. Which of these gives the rest
+of the error has not been separated. The amplitude is a describing-function estimate from a
+sine drive, so it reads within a few per cent, low at the high codes. Use
+amon for level planning only.
+
+What the model leaves out: phase noise, the start-up and settling after
+enable (amon steps with en), supply pushing and temperature within a
+corner (the card is fitted at one supply and temperature), mismatch, and the
+buffer (out_p and out_n carry the tank's amplitude, not the buffer's
+swing).
+
+Example
+~~~~~~~
+
+``make model`` compiles the model with OpenVAF into build/model, copies the
+card that the last sign-off run fitted at tt
+(build/signoff/ilirez/spec/model/tt/ilirez_vco_fit.model, or the one that
+``MODEL_CARD`` names) and runs ``model/example.sp`` there, as you would in
+your own ngspice deck:
+
+.. code-block:: spice
+
+   .include ilirez_vco_fit.model
+   nvco out_p out_n vtune b3 b2 b1 b0 en vdd 0 fmon amon ilirez_vco_fit
+   .control
+   pre_osdi ilirez_vco.osdi
+   ...
+   .endc
+
+``pre_osdi`` must come before the netlist is parsed; a plain ``osdi``
+command in the control block comes too late. The example sweeps vtune at
+codes 0, 5, 10 and 15 with ``dc`` and prints fmon and amon, then runs code 8
+at 0.8 V for 20 ns and compares the frequency from the zero crossings of
+out_p - out_n with fmon. With the card of the tt run above, it printed
+2589.3, 2619.1 and 2661.1 MHz at code 0 and 0.3, 0.8 and 1.3 V, 2414.1 MHz
+at code 8 and 0.8 V from both the zero crossings and fmon, and a swing of
+1.83 Vpp. The deck sets ``reltol`` to 1e-6, because at the default 1e-3 a
+``dc`` sweep stops with fmon up to 0.06% from the value that ``op`` gives at
+the same point.
 
 Layout
 ------

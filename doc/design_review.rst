@@ -4,7 +4,8 @@ Design review findings
 The architecture plan was reviewed before design, and a second reading of the
 plan against the specification followed. This table keeps each finding with
 the test or run that now covers it. Findings R1 to R9 come from the first
-review, S1 to S5 from the second, the L rows from the review of the drawn
+review, S1 to S5 from the second, G1 to G5 from the review of the revised
+plan, the L rows from the review of the drawn
 layout, H1 to H6 from the review of the drawn core and J1 to J5 from the
 review of the plan for the VCO on its extraction. Where the built circuit departs from the
 plan's fix, the fix column says so.
@@ -152,8 +153,12 @@ plan's fix, the fix column says so.
      - Gate resistance of the pair fingers is in neither the model nor the
        extraction.
      - serious
-     - Not built yet. It belongs to the drawn core.
-     - Listed in signoff/pending with the core layout.
+     - doc/layout.rst gives each pair device's gate resistance from its
+       drawn fingers (2.81 ohm PMOS, 2.10 ohm NMOS at typical). ``make
+       once`` runs negres at ss_cold on a copy of the extraction with that
+       resistance in series with each merged pair gate, and read a start-up
+       ratio of 2.41 at the worst point, against 2.49 without it.
+     - ``make once`` (the gate-resistance run of negres).
    * - F3
      - The frequency drifts after enable with a time constant near 2 us.
      - moderate
@@ -186,6 +191,66 @@ plan's fix, the fix column says so.
        uniform_slope_factor, each defined in line/README.md.
      - tests/line.test
 
+Review of the revised plan
+--------------------------
+
+The revised plan and the locked limits were read again by one reviewer who
+had no part in them, against the specification and the sign-off tool's
+manual. Findings G1 to G5 follow, with what the built design does about
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A slope rule between two 10 ns windows cannot see a drift with a
+       2.2 us time constant.
+     - serious
+     - The main bench judges the reading from enable against a run of the
+       same code and tune from the enabled operating point, within 1 MHz;
+       ilirez_settle holds the slow filters at their sources through the
+       enable edge and the onset.
+     - main (function_typical, function); settling of ``make once``.
+   * - G2
+     - Input-referred ``.noise`` divides by the 1 MHz transfer while the
+       pushing is a DC one.
+     - serious
+     - The noise is read at the tail net and the pushing against that net.
+     - noise (phase_noise); tail_sense and pushing_fm of ``make once``.
+   * - G3
+     - One operating point at the tank ports gives loss less negative
+       conductance, one equation with two unknowns.
+     - serious
+     - The pair's AC current is read across its drawn feed resistors
+       ``rwire_pp`` and ``rwire_pn``, against a bench copy of the same
+       kit resistor.
+     - negres (startup_gm) and noise.
+   * - G4
+     - One extracted device a finger would make a tuning run 30 to 40
+       minutes long.
+     - serious
+     - The project's extraction merges parallel fingers and varactor
+       stripes (layout/merge.tcl) and is checked against the tool's by
+       LVS; bench times are in the README.
+     - signoff/ilirez_core.toml (lvs, pex); the CI run's time budget.
+   * - G5
+     - On the extraction a slip in the SPICE level above changes nothing
+       simulated, and swaps among b0 to b2 leave codes 0, 8 and 15
+       unchanged.
+     - serious
+     - The model bench compares the model with the extracted VCO at codes
+       0, 1, 2, 4, 8 and 15 and tunes 0.3, 0.8 and 1.3 V. Its planted
+       fault swaps bits 0 and 3 of the bank in the drawing and the
+       schematic: the fit reads a unit step twice too large from the drawn
+       core at codes 0 and 7, and the extracted VCO moves at codes 1 and 8.
+     - model (model_agreement); tests/faults/bank_bits_swapped.patch.
+
 Review of the core layout plan
 ------------------------------
 
@@ -215,11 +280,12 @@ drawn core does about each.
      - Magic gives a metal resistor's body a node of its own, so its
        capacitance leaves the tank.
      - serious
-     - Not yet fixed. signoff's extraction ties each body to ground through
-       1e15 ohm, and the bodies hold about 135 fF a side with the buffer at
-       the bottom of the core. The project's own extraction, which is to
-       move half of each body's capacitance to each end, is not built.
-     - Listed in signoff/pending (core_extracted).
+     - The project's own extraction (layout/merge.tcl) moves half of each
+       resistor body's capacitance to each of its ends, 163 body
+       capacitors in the present core, and the buffer now sits between
+       the attach plates and the pair, so the feeds are short.
+     - pex of signoff/ilirez_core.toml; every row of signoff/ilirez.toml
+       on that extraction.
    * - L3
      - Series resistance that is not a drawn resistor is lost, for example
        single vias at a bank unit.
@@ -241,9 +307,10 @@ drawn core does about each.
        against W=2 VM=176.
      - moderate
      - The LVS netlist is written by xschem with lvs_netlist set, which
-       gives the varactor as m=176, and LVS matches. Merging the stripes
-       belongs to the project's own extraction, not built yet.
-     - LVS of ilirez_core.
+       gives the varactor as m=176, and LVS matches. The project's own
+       extraction merges the stripes of each varactor section into one kit
+       instance with m equal to its count (276 stripes into 8 instances).
+     - LVS of ilirez_core; the extraction's merge report.
    * - L6
      - The gate-resistance formula left out the poly contact.
      - moderate
@@ -408,10 +475,9 @@ drawn core does about each.
      - moderate
      - Benches give starts only, w3 right for each code; no bench element
        ties a core net. benches/powerup_op.sp compares each -40 C point
-       with the end of a 3 ms power-up transient, every node. Those runs,
-       0.21 mV at ff_hot on the 228-stripe build and 0.23 and 0.24 mV at tt
-       and ss_cold, 1.62 V, on the present core, started from the operating
-       point itself (ngspice starts a transient from the DC values), so they
-       do not show it. The deck now starts from zero and has given no value
-       yet (signoff/pending, doc/failures.rst).
+       with the end of a 3 ms power-up transient from the all-zero state,
+       every node, the transient solved with ngspice's sparse solver
+       (doc/failures.rst). At tt, ss_cold and ff_hot, 1.62 V and 1.98 V,
+       the largest difference was 0.55 mV (tt, 1.98 V), against a 1 mV
+       limit, in runs of 2026-12-25.
      - ``make once`` (powerup_op at tt, ss_cold and ff_hot).

@@ -252,14 +252,16 @@ Newton to source stepping, which finds every point with no error; the
 fixture also starts xvar.w3 at vtune for codes 8 to 15 (b3 ties it there)
 and at vdd below, where it had been vdd for every code.
 benches/powerup_op.sp (``make once``) shows that the point found is the
-state a power-up reaches: at codes 0 and 15 it ramps every source from 0
-over 1 us with the tank damped by 20 ohm across its ports (no DC current
-flows in it), runs 3 ms, because the tail mirror's gate filter settles over
-about a millisecond, and compares all 357 node voltages with the operating
-point. At ff_hot, -40 C, 1.62 V and 1.98 V the largest difference is
-0.21 mV, at the tail node td (``signoff sim benches/once.toml powerup_op
---corner ff_hot --samples 0``). The core's -40 C negres runs now take about
-20 s each instead of up to 41 minutes.
+state a power-up reaches: at codes 0 and 15 it starts from the all-zero
+state, ramps every source from 0 over 1 us with the tank damped by 1 ohm
+across its ports (no DC current flows in it), runs 3 ms, because the tail
+mirror's gate filter settles over about a millisecond, and compares all 369
+node voltages with the operating point. At every -40 C point of the
+start-up row (tt, ss_cold and ff_hot, 1.62 V and 1.98 V) the largest
+difference was 0.55 mV or less, at tt, 1.98 V, code 0 (``signoff sim
+benches/once.toml powerup_op --corner C --samples 0 --at vdd=V``, runs of
+2026-12-25; see the note on the power-up check below). The core's -40 C
+negres runs now take about 20 s each instead of up to 41 minutes.
 
 That was not enough at the crossing corner ff, passives high, -40 C: in
 ``make crossings`` of 2026-12-24 the run at 1.62 V still printed "out of
@@ -379,12 +381,181 @@ started from the operating point they were meant to check, stepped every
 source to 0 at time 0 and ramped back. In ``make once`` of 2026-12-24 on the
 sectioned varactor, that form agreed within 0.23 mV (tt) and 0.24 mV
 (ss_cold) at 1.62 V, while two runs at 1.98 V stopped with "out of range
-for cosh" and two ran past 30 minutes. Fix, in part: the deck now sets each
-source's DC value to 0 before the transient, so that it starts from the
-all-zero state. Not fixed: at tt, 1.98 V, that run stopped with a time step
-too small at node ibias near 45 us, then the same cosh error. A copy of
-that run held to 10 ns steps passed 46 us smoothly, with the tail's gate
-line still charging through its 2 Mohm filter, so the deck now holds the
-step to 0.2 us. With gear integration it had not finished code 0 after
-25 minutes, and with the 0.2 us step five of the six runs had not finished
-code 0 after 20 minutes. The check stays open in signoff/pending.
+for cosh" and two ran past 30 minutes.
+
+The deck now sets each source's DC value to 0 before the transient, so
+that it starts from the all-zero state. That alone was not enough. At tt,
+1.98 V, the run stopped with a time step too small at node ibias near 45 us,
+then the same cosh error; the step was held to 0.2 us. With 20 ohm of
+damping across the tank, near the line's 24 ohm of reactance, the
+differential mode stayed lightly damped; 1 ohm holds it far below the
+pair's negative resistance. Even so, code 0 at ss_cold, 1.98 V, stopped
+near 55 us with a time step too small at ibias and the cosh error, and at
+ff_hot, 1.62 V, code 0 had not finished after 95 minutes of CPU, when that
+run was stopped.
+
+Cause: the KLU solver. A copy of the ff_hot, 1.62 V run to 4 us showed no
+node moving faster than the ramp, yet ngspice took 2133 time points with
+81407 Newton iterations, about 38 a point, and held the step near 1.2 ns
+from the end of the ramp on; the varactor sections' internal charge nodes
+jittered within about 0.2 nV. Neither a larger truncation
+tolerance (trtol 20), more iterations a step (itl4 50), a tighter reltol
+(1e-4), gear integration, a tenfold gmin nor 5 ohm of damping changed
+that: each such copy took 2100 to 4900 time points for the same 4 us. With
+ngspice's own sparse solver the same 4 us took 36 time points and 134
+iterations, and the whole 3 ms of code 0, 47 s.
+
+Fix: the transient solves with the sparse solver, while the operating
+point is still found with KLU, as negres finds it. All six -40 C points
+then ran in about 2 minutes each and met the check, the largest difference
+0.55 mV (tt, 1.98 V, code 0), with the nodes moving by less than
+0.001 mV over the last 0.1 ms (``make once`` benches, runs of 2026-12-25).
+
+Model fitted from small-signal block runs
+-----------------------------------------
+
+The first fit of the Verilog-A model took each block's capacitance from an
+AC run at its operating point, and the model's frequency lay about 2% from
+the extracted VCO's. The tank swings about 1 V peak, differential, and the
+core's capacitance rises with the amplitude, as the devices' and the
+varactor's capacitance averages over the swing. Fix: every block is driven
+with a sine at two amplitudes about the tank's (0.8 and 1.1 V peak) and
+read over whole periods of its settled part, and the model interpolates in
+its own amplitude between the two. The unit step of the bank is taken from
+the drawn core between codes 0 and 7, because the bank alone gives 58.4 fF a
+unit where the drawn core gives 55.6 fF (model bench at tt, 2026-12-24).
+
+Model fit read the varactor at the wrong vref
+---------------------------------------------
+
+The model bench's first runs on 2026-12-24 met model_agreement with 0.151%
+at tt, 0.644% at ss_cold and 0.763% at ff_hot, but the error changed sign
+from ss_cold (model low at both tune ends) to ff_hot (high at both ends).
+Driving the extracted core at its ports at 0.3, 0.8 and 1.3 V at ss_cold
+(a scratch run of the bench's core deck) gave a varactor step of +53 and
+-89 fF from 0.8 V, where the varactor block gave +95 and -52 fF, the same
+span shifted along the tune axis. Cause: the block deck's own default
+``.param tank_cm=0.9 vref_value=1.1`` came after the line with the core's
+values that the fit writes, and ngspice keeps the last definition, so the
+varactor was biased at 1.1 V at every corner instead of the core's vref
+(1.27 V at ss_cold, 1.02 V at ff_hot). Fix: the template has no default,
+and the fit refuses a template that sets one of its parameters again
+(tests/fit.test). The same day's runs then gave 0.326%, 0.197% and 0.433%.
+The varactor block at ss_cold also had not settled to 0.1% by 60 ns, since
+its gates charge through 10 kohm, so it now runs 100 ns.
+
+A dc sweep of the model stopped short of its operating point
+-------------------------------------------------------------
+
+The example deck's ``dc`` sweep of vtune printed fmon 0.03% to 0.06% away
+from ``op`` at the same point (2618.3 against 2619.1 MHz at code 0 and
+0.8 V with the tt card). ngspice's convergence test at its default relative
+tolerance of 1e-3 passed before the model's outputs had followed the new
+tune voltage. Fix: the example sets ``reltol`` to 1e-6, which gives the
+``op`` values, and the model bench reads every point with ``op``.
+
+A time limit that a slower day passed
+-------------------------------------
+
+The main bench ran 543 s a run in the clean-clone run of ``.ci/run`` of
+1816b32 on 2026-12-24 and had signoff's default limit of 30 minutes, about
+three times that. On 2026-12-25 the same machine kind, with nothing else
+running, took 2.3 to 3.5 times the CPU for every bench, and each main run,
+with its two transients, passed 30 minutes, so four rows gave no value and
+the run of 0ca3feb ended with SIGNOFF FAIL. Its CPU time, 568.5 minutes,
+also passed CI's 2-core budget. Fix, in part: main has a 60-minute limit,
+as tuning and the model bench have. Not fixed: the CPU budget, which the
+benches must meet on a slow day too; it stays in signoff/pending.
+
+The CPU budget on a slower machine
+----------------------------------
+
+On 2026-12-25 the machine ran every bench 2.3 to 3.5 times as slowly as on
+2026-12-24 (the clean-clone runs of 0ca3feb and 1816b32). Even
+``signoff sim signoff/ilirez.toml tuning --corner tt``, with at most four
+other runs beside it, took 1241 s of CPU against 745 s a run with eight runs
+sharing the machine in the CI run of 1816b32. No change of the benches
+that keeps their readings recovers a factor of three: the transient costs
+are in the kit's device models (a varactor swapped for a linear capacitor
+in a scratch copy cut a 30 ns run from 5.6 s to 4.3 s), ngspice's sparse and
+KLU solvers took 72 s and 68 s for the same 240 ns run side by side, a
+reltol of 5e-3 took 3% fewer Newton iterations over 30 ns and no less time,
+and a 30 ps step, which took 38 s for 240 ns against about 44 s at 20 ps
+(each beside two to four other runs), read code 0 at 1.3 V 1.6 MHz above a
+5 ps run where 20 ps reads 0.8 MHz above it. Fix, in part:
+the settle pulse ends before 180 ns at the three corners (its switch drive below
+0.17 V in scratch runs of codes 0 and 15 at ss_cold and ff_hot), so the
+tuning and noise transients stop at 200 ns, as the model bench's already
+did, and read their last 20 ns; both fail a record in which byp passes
+0.3 V, so a record taken while the pulse still holds the switches fails.
+``signoff sim signoff/ilirez.toml tuning``
+at ss_cold and ff_hot on 2026-12-25 then read every frequency 0.08 to
+0.33 MHz above the 240 ns runs of the CI run of 0ca3feb, every gain within
+0.05 MHz/V and both coverage margins within 0.03 MHz (13.599 MHz at
+ss_cold, 23.790 MHz at ff_hot), and cut tuning and noise by a sixth.
+
+Not fixed. The clean-clone run of ``.ci/run`` of 835164d on 2026-12-25 met
+every row and caught every fault, but took 498.8 minutes of CPU against a
+budget of 2 x (120 - 18.7) = 202.6; its tuning bench alone took
+235.7 minutes. Two further cuts were tried in scratch copies and not taken.
+A settle pulse of half the length (the delay capacitor of ilirez_settle at
+half its area, in a copy of the extraction) ends by 110 ns, but it releases
+the tail gate line before the reference diode has restored it from the pump
+at onset, 2.6 mV high at 230 ns at ss_cold, code 15, 0.3 V, where vref
+follows the same course in both runs. The frequency then levels out about
+1 MHz from where the full pulse leaves it (2213.8 against 2214.9 MHz), and
+the gate line's 2 Mohm filter keeps that error; a reading at 120 ns would
+hold it. main's kick with a 20 ps instead of a 10 ps noise step ran 150 ns
+of the enable run in 140 s against 184 s, a quarter less, for a changed
+start-up record. The tuning bench's floor is then its 256 transients of
+200 ns, which alone took more than the budget in that run. A second
+clean-clone run, of 0b8aacf later that day, took 411.3 minutes against
+208.7, its tuning bench 186.8 minutes. The budget stays in signoff/pending
+with the better of the two figures.
+
+Fix, in part, a third time: main's kick (see "The main bench's kick set its
+step"). The clean-clone run of 078abd5 on 2026-12-25 took 317.7 minutes
+against 2 x (120 - 13.5) = 212.9, with the same sign-off table and every
+fault caught; its tuning bench took 162.5 minutes. Two further attempts, in
+scratch copies of the extraction on 2026-12-25, looked for a shorter wait
+at onset and were not taken. With the vref filter left unbypassed at onset
+(its switch held off, so that vrf keeps its operating-point charge), the
+frequency in every 10 ns window from 20 to 200 ns stayed within 0.09 MHz of
+the full design's at tt and ss_cold (code 15) and ff_hot (code 0), all at
+0.3 V. The approach is set by the varactor gates, which sit 26 mV above
+vref 20 ns into the run and return through their bias resistors with a time
+constant near 58 ns (1.7 mV at 180 ns, ss_cold), and by the tail gate
+line, which the reference diode restores with a time constant near 26 ns
+at ss_cold. Reading both tune ends in one transient, with the tune stepped
+at 200 ns, would have saved a quarter to a third of the tuning time, but
+the step moved vref by up to 65 mV through the varactor and the gates' bias resistors, and
+100 ns later the frequency still moved by 0.1 MHz in 10 ns at ss_cold and
+ff_hot. Halving the wait would need both time constants halved: the diode's
+transconductance is set by its 100 uA reference, and lower gate bias
+resistors would load the tank.
+
+The main bench's kick set its step
+----------------------------------
+
+The main bench's seeded noise kick held each sample for 10 ps. ngspice
+takes every sample edge as a breakpoint and starts again from a tenth of
+the step after it, so both of main's transients stepped about 2.2 ps on
+average, and main was the second largest bench in CI (4657 s of CPU in the
+clean-clone run of 835164d). With samples of 50 ps, white to 10 GHz and
+within 5% of flat at 2.44 GHz, a 60 ns scratch run of the enable transient
+at tt took 25 s against 90 s and gave the same envelope within 2% over its
+first 50 ns. Its steps of up to 10 ps between breakpoints, though, read the
+frequency 3.4 MHz low (2411.63 MHz in a scratch run of the 250 ns transient
+at tt). Fix: the kick holds each sample for 50 ps, the deck writes the
+effective step of each reading window, the square root of the sum of h^3
+over the sum of h (8.61 ps), and the post script undoes the trapezoidal
+warping at that step, as the tuning bench does at its fixed step. The
+corrected scratch reading was 2415.06 MHz, 0.44 MHz above a run at a
+2.5 ps maximum step (2414.62 MHz, corrected at its effective 2.42 ps). The
+10 ps kick, read without a correction as the bench then did, gave
+2415.05 MHz in the same test, so the bench reads as before at 0.4 times the
+time (117 s against 292 s, each beside two other runs). In the clean-clone
+run of 078abd5, main took 1223 s of CPU in all, against 4657 s and 3330 s
+in the runs of 835164d and 0b8aacf, and read 2414.8, 2391.4 and 2438.8 MHz
+at tt, ss_cold and ff_hot, against 2414.8, 2391.7 and 2438.7 MHz in the run
+of 835164d.

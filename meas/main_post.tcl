@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] meas.tcl]
 proc main_post {arguments} {
     set folder [meas::run_folder $arguments]
 
-    # Read the window length of the enable run
+    # Read the window length of the enable run and each run's effective step
     set timing_path [file join $folder main_timing.txt]
     set timing [meas::read_values $timing_path]
     set span [meas::require $timing window $timing_path]
@@ -13,6 +13,8 @@ proc main_post {arguments} {
         error "$timing_path: window must be positive, got $span"
     }
     set span_ns [format %.3g [expr {$span * 1e9}]]
+    set step_enable [meas::require $timing step_enable $timing_path]
+    set step_settled [meas::require $timing step_settled $timing_path]
 
     # Measure the end of the enable run
     set path [file join $folder main.dat]
@@ -22,7 +24,7 @@ proc main_post {arguments} {
     set vtank [meas::column $wave vtank]
     if {[catch {
         lassign [meas::last_window $time $vtank $span] times values
-        set freq [meas::frequency $times $values]
+        set freq [meas::unwarp [meas::frequency $times $values] $step_enable]
         set amp [meas::amplitude $times $values]
     } message]} {
         error "vtank over the last $span_ns ns of $path: $message"
@@ -31,7 +33,9 @@ proc main_post {arguments} {
 
     # Measure the run from the enabled balanced point
     set reading [meas::reference_reading [file join $folder main_settled.dat] "settled run"]
-    set freq_settled [dict get $reading freq]
+    if {[catch {meas::unwarp [dict get $reading freq] $step_settled} freq_settled]} {
+        error "settled run: $freq_settled"
+    }
     set amp_settled [dict get $reading amp]
     puts [format "settled run, last 20 ns: %.3f MHz, %.4f V peak" [expr {$freq_settled / 1e6}] $amp_settled]
 

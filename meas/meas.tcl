@@ -344,6 +344,22 @@ proc meas::swing_pp {time values} {
     return [tcl::mathfunc::min {*}[complete_cycles $time $values]]
 }
 
+# The settle pulse must have ended before a reading: the largest value of the
+# bypass drive column over the record, which fails above limit volts
+proc meas::pulse_ended {wave name limit} {
+    set limit [number limit $limit]
+    set values [column $wave $name]
+    if {![llength $values]} {
+        error "column $name is empty"
+    }
+    set peak [tcl::mathfunc::max {*}$values]
+    if {$peak > $limit} {
+        error [format "settle pulse still on: %s reaches %.3f V in the record, above %.3g V" \
+            $name $peak $limit]
+    }
+    return $peak
+}
+
 # Amplitude and frequency of vtank in each of the last two windows must agree
 # before the reading is taken.
 proc meas::settled_reading {wave args} {

@@ -24,6 +24,13 @@ proc tuning_post {arguments} {
             set path [file join $folder tuning_c${code}_${end}.dat]
             puts "reading $path"
             set wave [meas::read_wave $path]
+            # The settle pulse must have ended. Below 0.3 V of byp both bypass
+            # switches see a gate-source voltage of -0.14 V or less: their
+            # sources (vrr, the gate line) sit at 0.446 V and 0.648 V or more
+            # at the operating points of tt, ss_cold and ff_hot (code 8, 0.8 V)
+            if {[catch {meas::pulse_ended $wave byp 0.3} message]} {
+                error "code $code, $end end ($path): $message"
+            }
             if {[catch {meas::settled_reading $wave -fixed_step 1} reading]} {
                 if {[string match "unsettled:*" $reading]} {
                     error "unsettled at code $code, $end end:[string range $reading 10 end]"

@@ -29,10 +29,12 @@ a divide-by-2.
 
 Every figure below is from spec/table.md of the full sign-off run `signoff
 run signoff/ilirez.toml` that `.ci/run` made on a clean clone of commit
-1816b32 on 2026-12-24 (exit 0, SIGNOFF OPEN for both configurations); the
-clean-clone run of 813f055 earlier that day gave the same table. Every row is
-extracted: the benches simulate the project's extraction of the drawn core
-(`make extract`) with the tapered line attached. Worst over the corners tt,
+078abd5 on 2026-12-25: SIGNOFF PASS for the whole VCO and SIGNOFF OPEN for
+the drawn core, whose one open item is a tool row. That `.ci/run` still
+failed, because its CPU time exceeded CI's 2-core budget (see Bench run
+times). Every row is extracted: the benches simulate the project's
+extraction of the drawn core (`make extract`) with the tapered line
+attached. Worst over the corners tt,
 ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C,
 passives low), and over the mismatch samples at tt where a row has them.
 The start-up rows include runs at -40 C and 85 C and at 1.62 V and 1.98 V
@@ -42,20 +44,20 @@ run.
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | 2414.8 | MHz | tt | met, extracted |
-| Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | 2391.7 (low), 2438.7 (high) | MHz | ss_cold, ff_hot | met, extracted |
-| Coverage margin of 2380 to 2500 MHz | at least 0 | 13.63 | MHz | ss_cold | met, extracted |
-| Coverage margin, 5 mismatch samples | at least 0 | 15.59 | MHz | tt sample 1 | met, extracted |
-| Fine-tune gain, every code | 30 to 90 | 52.5 (low), 81.2 (high) | MHz/V | ss_cold, ff_hot | met, extracted |
+| Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | 2391.4 (low), 2438.8 (high) | MHz | ss_cold, ff_hot | met, extracted |
+| Coverage margin of 2380 to 2500 MHz | at least 0 | 13.60 | MHz | ss_cold | met, extracted |
+| Coverage margin, 5 mismatch samples | at least 0 | 15.60 | MHz | tt sample 1 | met, extracted |
+| Fine-tune gain, every code | 30 to 90 | 52.5 (low), 81.3 (high) | MHz/V | ss_cold, ff_hot | met, extracted |
 | Fine-tune gain, 5 mismatch samples | 30 to 90 | 54.4 (low), 78.1 (high) | MHz/V | tt samples 1, 2 | met, extracted |
-| Buffer swing into the divider input | at least 400 | 1447 | mVpp | ff_hot | met, extracted |
+| Buffer swing into the divider input | at least 400 | 1446 | mVpp | ff_hot | met, extracted |
 | Pair conductance over the rest of the tank loss | at least 2 | 2.49 | | ss_cold, 85 C, 1.62 V | met, extracted |
 | Same, 20 mismatch samples | at least 2 | 3.11 | | tt sample 13 | met, extracted |
-| Amplitude error 100 ns after enable | at most 10 | 2.77 | % | ss_cold | met, extracted |
+| Amplitude error 100 ns after enable | at most 10 | 2.73 | % | ss_cold | met, extracted |
 | Lowest supply keeping the tail within 5% | at most 1.62 | 1.587 | V | ss_cold | met, extracted |
-| Supply power of core, buffer and bias | at most 12 | 7.24 | mW | tt | met, extracted |
-| Phase noise at 1 MHz, estimate with the tail term | at most -108 | -111.66 | dBc/Hz | tt, ff_hot | met, extracted |
-| Phase noise at 1 MHz, estimate, stretch | at most -115 | -111.66 | dBc/Hz | tt | missed (stretch) |
-| Model frequency against the extracted circuit | at most 1 | | % | | not built, pending |
+| Supply power of core, buffer and bias | at most 12 | 7.25 | mW | tt | met, extracted |
+| Phase noise at 1 MHz, estimate with the tail term | at most -108 | -111.65 | dBc/Hz | tt | met, extracted |
+| Phase noise at 1 MHz, estimate, stretch | at most -115 | -111.65 | dBc/Hz | tt | missed (stretch) |
+| Verilog-A model frequency against the extracted VCO, 18 points | at most 1 | 0.433 | % | ff_hot, code 0, 1.3 V | met, model against extracted |
 | Drawn core: pair conductance over tank loss (ilirez_core.toml) | at least 2 | 2.49 | | ss_cold, 85 C, 1.62 V | met in all 12 runs, extracted |
 
 The phase-noise figure is an estimate from `.noise`, the tank's AC impedance
@@ -65,7 +67,8 @@ where each varactor section is one kit instance with m equal to its stripe
 count, so all stripes of a section share one mismatch draw; that overstates
 the varactor's spread (doc/datasheet.rst gives the spread of the same seeds
 on the schematic, where each section is a VM instance). The tail-ratio fault
-of signoff/ilirez.toml and the MIM-load fault of signoff/ilirez_core.toml
+and the bank fault of signoff/ilirez.toml (the bank fault moves the model
+row to 11.5% to 14.2%) and the MIM-load fault of signoff/ilirez_core.toml
 were caught in the same run. The datasheet is doc/datasheet.rst, the design
 review table doc/design_review.rst, and the design failures met so far
 doc/failures.rst. What is not yet met or built is listed in signoff/pending,
@@ -74,19 +77,24 @@ which `make check` prints.
 ## Set-up
 
 The project needs the SKY130 kit under `$PDK_ROOT` (`$PDK_ROOT/sky130A`),
-ngspice, xschem, Magic, netgen, KLayout, tclsh 8.6 and `signoff`, the project's sign-off tool, which
-must be on `PATH`. With those in place:
+ngspice, xschem, Magic, netgen, KLayout, OpenVAF, tclsh 8.6 and `signoff`,
+the project's sign-off tool, which must be on `PATH`. With those in place:
 
     make            # netlists the leaf schematics and writes the tapered line
     make layout     # draws the core in Magic (build/layout/ilirez_core.gds)
     make extract    # extracts the drawn core and merges its fingers
     make check      # builds, runs the tcltest suite, then signoff run
+    make model      # compiles the Verilog-A model and runs its example deck
 
 `make sim` runs the whole VCO at the typical corner and prints its frequency,
 amplitude, buffer swing and power. `make test` runs the tcltest files under
-tests/. `make plots` redraws the datasheet plots from the last sign-off run
-and needs gnuplot; `make layout_picture` redraws doc/layout.png from the
-built GDS and needs KLayout's Python module.
+tests/. `make model` compiles model/ilirez_vco.va with OpenVAF and runs
+model/example.sp with the model card that the last sign-off run fitted at
+tt (or the card that `MODEL_CARD` names). `make plots` redraws the
+datasheet plots from the last sign-off run (or the runs that `PLOT_MODEL`,
+`PLOT_NOISE`, `PLOT_MAIN` and `PLOT_SETTLING` name) and needs gnuplot
+(Debian's gnuplot-nox); `make layout_picture` redraws doc/layout.png from
+the built GDS and needs KLayout's Python module.
 
 The benches run only through `signoff`, which supplies the kit's models,
 corners, temperatures, seeds and the netlists; a deck run by hand has none
@@ -96,9 +104,10 @@ project's extraction of the drawn core with the line attached.
 signoff/ilirez_core.toml judges the drawn core: DRC, LVS, the project's
 extraction and the startup_gm row on that extraction. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list. This version ends with
-SIGNOFF OPEN, because the Verilog-A model is not built and one Magic DRC
-rule stays open as a tool row (see signoff/pending). `make check` also
+everything that failed is on the pending list. In the clean-clone run of
+078abd5, signoff/ilirez.toml ended with SIGNOFF PASS and
+signoff/ilirez_core.toml with SIGNOFF OPEN, because one Magic DRC rule stays
+open as a tool row (see signoff/pending). `make check` also
 prints the CPU time of every ngspice run, the minutes that run in series and
 the CPU budget of a 2-core machine, 2 x (120 minutes less those minutes),
 and fails past it.
@@ -120,20 +129,46 @@ corners.
 ## Bench run times
 
 Time of each ngspice run, with its measurement script, in the clean-clone
-run of `.ci/run` of commit 1816b32 on 2026-12-24, one thread a run, with an
+run of `.ci/run` of commit 078abd5 on 2026-12-25, one thread a run, with an
 empty HOME, on this machine (8 cores), with nothing else running. The whole
-of `.ci/run` took 22.3 minutes of wall time and 155.6 minutes of CPU time,
-against a 2-core budget of 2 x (120 - 1.4) = 237.2 minutes; 1.4 minutes run
-in series (0.5 of build and tests, 0.9 outside a spec check). `make check`
-prints these figures after each run.
+of `.ci/run` took 54.0 minutes of wall time and 317.7 minutes of CPU time,
+against a 2-core budget of 2 x (120 - 13.5) = 212.9 minutes; 13.5 minutes
+run in series (0.9 of build and tests, and 12.6 of the faults check, which
+runs the model bench again at every corner for the bank fault and negres at
+twelve points for the tail-ratio fault). `make check` printed these figures
+and failed on the budget, which stays open in signoff/pending (see below).
+The two clean-clone runs before it on the same day, of 835164d and 0b8aacf,
+took 498.8 and 411.3 minutes against budgets of 202.6 and 208.7; since
+then the main bench's kick holds each sample for 50 ps instead of 10 ps
+(doc/failures.rst), and main fell from 4657 s and 3330 s of CPU to 1223 s.
+A later clean-clone run, of efa9fb8 (a tighter test of the main post script
+and comments), gave the same sign-off table and took 58.4 minutes of wall
+time and 344.3 minutes of CPU against 2 x (120 - 15.6) = 208.8, its tuning
+bench 10502 s, and also failed on the budget.
 
-| Bench | Runs | Each run | CPU in all | Contents |
+| Bench | Runs | Each run, wall | CPU in all | Contents |
 |---|---|---|---|---|
-| main | 3 | 543 s (longest 546 s) | 1529 s | .noise for the kick, 510 ns transient from enable, 250 ns from the enabled operating point |
-| tuning | 8 | 745 s (longest 782 s) | 5793 s | 32 transients of 240 ns at a fixed 20 ps step, every code at both tune ends |
-| negres | 35 | 13 s (longest 21 s) | 407 s | operating point and AC for every code, varactor Q, supply sweep |
-| negres, drawn core | 12 | 33 s (longest 46 s) | 182 s | the same deck on the core configuration |
-| noise | 3 | 354 s (longest 360 s) | 1059 s | codes 0, 8, 15: .noise, AC and five transients each |
+| main | 3 | 474 s (longest 478 s) | 1223 s | .noise for the kick, 510 ns transient from enable, 250 ns from the enabled operating point |
+| tuning | 8 | 1265 s (longest 1334 s) | 9750 s | 32 transients of 200 ns at a fixed 20 ps step, every code at both tune ends |
+| negres | 35 | 29 s (longest 54 s) | 959 s | operating point and AC for every code, varactor Q, supply sweep |
+| negres, drawn core | 12 | 68 s (longest 110 s) | 401 s | the same deck on the core configuration |
+| noise | 3 | 543 s (longest 562 s) | 1621 s | codes 0, 8, 15: .noise, AC and five transients of 200 ns each |
+| model | 3 | | 2320 s | block runs, fit, OpenVAF, the model, the extracted VCO at 18 points (200 ns each) |
+| bank fault | 3 | | 2120 s | the model bench again at every corner, in the faults check |
+| tail-ratio fault | 12 | | 278 s | negres at the twelve start-up points, in the faults check |
+
+The same machine ran faster on 2026-12-24: in the clean-clone run of
+1816b32 that day (before the model bench and the bank fault, and with
+240 ns tuning and noise transients) a tuning run took 745 s, against
+1265 s here for five sixths of the simulated time, and the whole of
+`.ci/run` took 22.3 minutes of wall time and 155.6 minutes of CPU against
+237.2. Scaled by the ratio of the tuning runs per simulated nanosecond
+(2.0), this run's CPU time would be about 155 minutes at the speed of that
+day, an estimate, not a run. On this run's speed the tuning bench alone,
+162.5 minutes, takes three quarters of the budget: the rows that it holds
+need its 256 transients (16 codes at both tune ends, at three corners and
+five mismatch samples), and each must run past the end of the settle pulse
+(see doc/failures.rst, "The CPU budget on a slower machine").
 
 ## Layout of the repository
 
@@ -146,5 +181,10 @@ prints these figures after each run.
 | benches/ | the ngspice decks and their shared fixture |
 | meas/ | Tcl measurement procedures, run after the decks |
 | signoff/ | the two sign-off configurations (the whole VCO and the drawn core), the copies of the locked limits, pending |
+| model/ | the Verilog-A model, its fit bench and its example deck |
 | tests/ | tcltest files, cases/ and faults/ |
 | doc/ | datasheet, core layout, design review, failure notes, plots |
+
+## Licence
+
+Apache 2.0, as the kit's; see LICENSE.
