@@ -202,6 +202,63 @@ proc meas::last_part {wave span} {
     return $part
 }
 
+# The rows of a record from one time to another, both included
+proc meas::part {wave from to} {
+    set from [number from $from]
+    set to [number to $to]
+    set time [column $wave time]
+    if {![llength $time] || [lindex $time 0] > $from + 1e-15 || [lindex $time end] < $to - 1e-15} {
+        error [format "the record does not reach over %.3f to %.3f ns" [expr {$from * 1e9}] [expr {$to * 1e9}]]
+    }
+    set rows {}
+    set index 0
+    foreach value $time {
+        if {$value >= $from - 1e-15 && $value <= $to + 1e-15} {
+            lappend rows $index
+        }
+        incr index
+    }
+    if {[llength $rows] < 2} {
+        error [format "the record holds %d samples from %.3f to %.3f ns" \
+            [llength $rows] [expr {$from * 1e9}] [expr {$to * 1e9}]]
+    }
+    set first [lindex $rows 0]
+    set last [lindex $rows end]
+    set part [dict create]
+    dict for {name values} $wave {
+        check_pair $time $values
+        dict set part $name [lrange $values $first $last]
+    }
+    return $part
+}
+
+# The band code that the b0 to b3 columns hold over a whole record, where a
+# bit is set above half the supply; a bit that crosses half the supply fails
+proc meas::code_of {wave supply} {
+    set supply [number supply $supply]
+    if {$supply <= 0} {
+        error "supply must be positive, got $supply"
+    }
+    set code 0
+    foreach bit {3 2 1 0} {
+        set values [column $wave b$bit]
+        if {![llength $values]} {
+            error "column b$bit is empty"
+        }
+        set low [tcl::mathfunc::min {*}$values]
+        set high [tcl::mathfunc::max {*}$values]
+        if {$low > 0.5 * $supply} {
+            set code [expr {2 * $code + 1}]
+        } elseif {$high < 0.5 * $supply} {
+            set code [expr {2 * $code}]
+        } else {
+            error [format "b%d moves from %.3f V to %.3f V in the record, across half the %.3g V supply" \
+                $bit $low $high $supply]
+        }
+    }
+    return $code
+}
+
 # Crossings and cycles
 
 # Return the index of the sample that starts each rising crossing. A sample

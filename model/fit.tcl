@@ -15,9 +15,15 @@ namespace eval fit {
     variable periods_core 50
     variable periods_block 25
 
-    # Comparison points: every bit alone, and the ends of the band
+    # Comparison points: every bit alone, and the ends of the band, as
+    # vco_check.sp runs them: at each tune, runs from enable of codes in
+    # this order, the first read at 200 ns and each later one at the end of
+    # a 50 ns plateau; codes 3, 11 and 9 are only passed through
     variable check_codes {0 1 2 4 8 15}
     variable check_tunes {0.3 0.8 1.3}
+    variable check_runs {{4 0 1 3 2} {15 11 9 8}}
+    variable check_first_end 200e-9
+    variable check_plateau 50e-9
     variable tune_ref 0.8
 }
 
@@ -324,9 +330,13 @@ proc fit::model_runs {folder osdi card_path} {
     return $table
 }
 
-# The same rules as the tuning bench's: the settle pulse has ended (byp below
-# 0.3 V), and the last two 10 ns windows agree
-proc fit::vco_reading {wave} {
+# The same rules as the tuning bench's: the bits hold the code, the settle
+# pulse has ended (byp below 0.3 V), and the last two 10 ns windows agree
+proc fit::vco_reading {wave code supply} {
+    set held [meas::code_of $wave $supply]
+    if {$held != $code} {
+        error "the bits hold code $held"
+    }
     meas::pulse_ended $wave byp 0.3
     return [meas::settled_reading $wave -fixed_step 1]
 }
@@ -334,15 +344,36 @@ proc fit::vco_reading {wave} {
 proc fit::vco_runs {folder} {
     variable check_codes
     variable check_tunes
-    ngspice [write_deck vco_check.sp $folder {}]
-    set readings [dict create]
+    variable check_runs
+    variable check_first_end
+    variable check_plateau
     foreach code $check_codes {
-        foreach tune $check_tunes {
-            set path [file join $folder vco_c${code}_t$tune.dat]
-            if {[catch {vco_reading [meas::read_wave $path]} reading]} {
-                error "code $code, tune $tune V: $reading"
+        if {[llength [lsearch -all -exact [concat {*}$check_runs] $code]] != 1} {
+            error "the check runs ($check_runs) do not hold code $code once"
+        }
+    }
+    ngspice [write_deck vco_check.sp $folder {}]
+    set supply [env SIGNOFF_VDD]
+    set readings [dict create]
+    foreach tune $check_tunes {
+        foreach run $check_runs {
+            set path [file join $folder vco_t${tune}_c[lindex $run 0].dat]
+            set wave [meas::read_wave $path]
+            set t_end $check_first_end
+            foreach code $run {
+                if {$code ni $check_codes} {
+                    set t_end [expr {$t_end + $check_plateau}]
+                    continue
+                }
+                if {[catch {
+                    vco_reading [meas::part $wave [expr {$t_end - 20e-9}] $t_end] $code $supply
+                } reading]} {
+                    error [format "code %d, tune %s V, %.0f to %.0f ns of %s: %s" $code $tune \
+                        [expr {($t_end - 20e-9) * 1e9}] [expr {$t_end * 1e9}] $path $reading]
+                }
+                dict set readings $code [format %.2f $tune] $reading
+                set t_end [expr {$t_end + $check_plateau}]
             }
-            dict set readings $code [format %.2f $tune] $reading
         }
     }
     return $readings

@@ -15,20 +15,40 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Every bit alone and the ends of the band, each point from its own enabled
-* balanced point
-foreach code 0 1 2 4 8 15
-  foreach tune_value 0.3 0.8 1.3
-    alterparam code = $code
+* Every bit alone and the ends of the band, in two runs from enable at each
+* tune, one bit a step and b2 never switched on: codes 4, 0, 1, 3 and 2, then
+* 15, 11, 9 and 8, with 3, 11 and 9 only on the way (see the tuning bench).
+* As there, the first code is read at 200 ns and each later one over the
+* last 20 ns of a 50 ns plateau after a band step with a 100 ps edge.
+foreach tune_value 0.3 0.8 1.3
+  foreach first 4 15
+    alterparam code = $first
     alterparam tune = $tune_value
     reset
+    let level = @vdd[dc]
+    if $first = 4
+      alter @vb0[pwl] = [ 0 0 250n 0 250.1n $&level 350n $&level 350.1n 0 ]
+      alter @vb1[pwl] = [ 0 0 300n 0 300.1n $&level ]
+      alter @vb2[pwl] = [ 0 $&level 200n $&level 200.1n 0 ]
+      let t_stop = 400e-9
+    else
+      alter @vb0[pwl] = [ 0 $&level 300n $&level 300.1n 0 ]
+      alter @vb1[pwl] = [ 0 $&level 250n $&level 250.1n 0 ]
+      alter @vb2[pwl] = [ 0 $&level 200n $&level 200.1n 0 ]
+      let t_stop = 350e-9
+    end
     save v(tank_p) v(tank_n) v(out_p) v(out_n) v(xdut.byp)
-    tran 20p 200n 180n 20p
+    save v(b0) v(b1) v(b2) v(b3)
+    tran 20p $&t_stop 179n 20p
     let vtank = v(tank_p) - v(tank_n)
     let vout = v(out_p) - v(out_n)
     let byp = v(xdut.byp)
-    wrdata vco_c{$code}_t{$tune_value}.dat vtank vout byp
-    echo code $code tune $tune_value written
+    let b0 = v(b0)
+    let b1 = v(b1)
+    let b2 = v(b2)
+    let b3 = v(b3)
+    wrdata vco_t{$tune_value}_c{$first}.dat vtank vout byp b0 b1 b2 b3
+    echo codes from $first, tune $tune_value written
     destroy all
   end
 end

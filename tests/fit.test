@@ -198,33 +198,47 @@ test fit-6.5 {the model's templates leave the fit's parameters alone} -body {
 # ------------------------------------------------------- whole-VCO reading
 
 # A 20 ns record at a 20 ps trapezoidal step of an oscillation at 2.4 GHz,
-# with the settle pulse's drive byp falling from byp_start
+# with the settle pulse's drive byp falling from byp_start and the bits
+# holding code 5 on a 1.8 V supply
 proc vco_record {byp_start} {
     set pi [expr {acos(-1.0)}]
     set step 20e-12
     set warped [expr {atan($pi * 2.4e9 * $step) / ($pi * $step)}]
-    set wave [dict create time {} vtank {} vout {} byp {}]
+    set wave [dict create time {} vtank {} vout {} byp {} b0 {} b1 {} b2 {} b3 {}]
     for {set index 0} {$index <= 1000} {incr index} {
         set t [expr {$index * $step}]
         dict lappend wave time $t
         dict lappend wave vtank [expr {0.8 * sin(2.0 * $pi * $warped * $t)}]
         dict lappend wave vout [expr {0.3 * sin(2.0 * $pi * $warped * $t - 0.4)}]
         dict lappend wave byp [expr {$byp_start * (1.0 - $t / 40e-9)}]
+        foreach bit {0 1 2 3} level {1.79 0.01 1.8 0.0} {
+            dict lappend wave b$bit $level
+        }
     }
     return $wave
 }
 
 test fit-7.1 {a settled record with the pulse ended reads its frequency} -body {
-    set reading [fit::vco_reading [vco_record 0.05]]
+    set reading [fit::vco_reading [vco_record 0.05] 5 1.8]
     list [near [dict get $reading freq] 2.4e9 1e-5] [near [dict get $reading swing_pp] 0.6 0.01]
 } -result {1 1}
 
 test fit-7.2 {a record with the settle pulse on is refused} -body {
-    fit::vco_reading [vco_record 0.5]
+    fit::vco_reading [vco_record 0.5] 5 1.8
 } -returnCodes error -result {settle pulse still on: byp reaches 0.500 V in the record, above 0.3 V}
 
 test fit-7.3 {a record without byp is refused} -body {
-    fit::vco_reading [dict remove [vco_record 0.05] byp]
+    fit::vco_reading [dict remove [vco_record 0.05] byp] 5 1.8
 } -returnCodes error -match glob -result {no column byp*}
+
+test fit-7.4 {a record whose bits hold another code is refused} -body {
+    fit::vco_reading [vco_record 0.05] 4 1.8
+} -returnCodes error -result {the bits hold code 5}
+
+test fit-7.5 {a record in which a bit switches is refused} -body {
+    set wave [vco_record 0.05]
+    dict set wave b2 [lreplace [dict get $wave b2] end end 0.2]
+    fit::vco_reading $wave 5 1.8
+} -returnCodes error -result {b2 moves from 0.200 V to 1.800 V in the record, across half the 1.8 V supply}
 
 ::tcltest::cleanupTests
