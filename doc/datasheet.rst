@@ -432,15 +432,33 @@ specification holds the gain averaged over 0.3 to 1.3 V, which the table
 below gives from the tuning bench.
 
 The tuning bench reads, for every code, the frequency at vtune 0.3 V and
-1.3 V, at every corner. Every code and tune end starts from its own enabled
-balanced point with a 1 ns current pulse, and is read over the last 20 ns
-of 200 ns, after the settle pulse has ended (its switch drive is below
-0.17 V by 180 ns in scratch runs of 2026-12-25: code 8 at tt, codes 0 and
-15 at ss_cold and ff_hot). A reading fails when byp passes 0.3 V in its
-record (below that, both bypass switches see a gate-source voltage of
--0.14 V or less, since their sources sit at 0.446 V or more at code 8,
-0.8 V), and when its amplitude moves by more than 1% or its
-frequency by more than 0.5 MHz between the last two 10 ns windows.
+1.3 V, at every corner. Each tune end and each half of the band (b3 clear
+or set) is one run from its enabled balanced point with a 1 ns current
+pulse. Its first code (4 or 12) is read over 180 to 200 ns, after the
+settle pulse has ended (its switch drive is below 0.17 V by 180 ns in
+scratch runs of 2026-12-25: code 8 at tt, codes 0 and 15 at ss_cold and
+ff_hot). b0 to b2 then step the code one bit every 50 ns with 100 ps
+edges, in the order 4, 5, 7, 6, 2, 3, 1, 0 within the half, and each code
+is read over the last 20 ns of its plateau. b2 is only cleared, because its
+four units switched on at ss_cold had not settled 50 ns later, and b3 is
+never switched inside a run, because it also moves the parked varactor
+segment. A reading fails when the bits at the core's pins do not hold its
+code, when byp passes 0.3 V (below that, both bypass switches see a
+gate-source voltage of -0.14 V or less, since their sources sit at 0.446 V
+or more at code 8, 0.8 V), and when its amplitude moves by more than 1% or
+its frequency by more than 0.5 MHz between the last two 10 ns windows.
+
+A band step moves the tail gate line a little with the amplitude, and the
+line's 2 Mohm filter holds that for microseconds, so the readings carry a
+small error that grows with the distance from the first code, and the
+order starts in the middle of each half. Scratch runs of 2026-12-25 ran
+codes 0 and 7 at 0.3 V and codes 8 and 15 at 1.3 V for 1 us from enable at
+each corner, on copies of the tuning bench's deck. Against their frequency
+at 1 us, the bench's readings of
+the same points (``signoff sim signoff/ilirez.toml tuning``, commit
+5deaefd) lay from 0.27 MHz below to 1.66 MHz above (code 0 at ss_cold, read
+last in its run). The reading of each code from its own enabled point at
+200 ns, as the bench read before, lay 0.36 to 1.13 MHz above.
 
 The tuning and phase-noise transients run at a fixed 20 ps step. The
 trapezoidal rule at a fixed step h turns an oscillation at f into one at fd
@@ -964,9 +982,12 @@ the part of the driven core's in-phase current that the core's loss does
 not take. The bench then compiles the model with OpenVAF, runs it over
 every code at vtune 0.3, 0.55, 0.8, 1.05 and 1.3 V, and runs the extracted
 VCO with the line at codes 0, 1, 2, 4, 8 and 15 and vtune 0.3, 0.8 and
-1.3 V, each from its own enabled operating point with a 1 ns kick, read over
-the last 20 ns of 200 ns once its frequency and amplitude have settled. As
-in the tuning bench, a record in which byp passes 0.3 V fails the run. It
+1.3 V. As in the tuning bench, each tune has two runs from the enabled
+operating point with a 1 ns kick, codes 4, 0, 1, 3 and 2, then 15, 11, 9
+and 8, one bit a step every 50 ns with b2 only cleared (3, 11 and 9 are
+passed through unread). Each code is read over the last 20 ns of its
+plateau once its frequency and amplitude have settled, and a reading whose
+bits do not hold its code or in which byp passes 0.3 V fails the run. It
 prints the worst frequency error, which the specification holds to 1% at
 every corner, and the worst amplitude error beside it.
 

@@ -64,10 +64,11 @@ plan's fix, the fix column says so.
      - A 30 ns tuning run ends while the amplitude still grows.
      - moderate
      - One ngspice run loops the codes. The plan started every code from
-       enable with two tune plateaus; the built bench starts every code and
-       tune end from its own enabled balanced point, because a tune step
-       couples into the AC-coupled varactor gates. Readings are the last
-       20 ns of 70 ns.
+       enable with two tune plateaus; the built bench starts each tune end
+       and half of the band from its own enabled balanced point, because a
+       tune step couples into the AC-coupled varactor gates, and then steps
+       the code one bit every 50 ns. Readings are the last 20 ns of each
+       plateau.
      - tcltest: a growing sine and a drifting frequency must fail the
        settling check.
    * - R6

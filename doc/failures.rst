@@ -56,8 +56,9 @@ Tune step in one run disturbed the readings
 
 A step of vtune from 0.3 V to 1.3 V inside one transient couples through the
 varactor into its AC-coupled gates, about 0.15 V, which then settles with the
-gate bias time constant. Each code and tune end now starts from its own
-enabled balanced point, so no reading follows a step.
+gate bias time constant. Each tune end now starts from its own enabled
+balanced point, so no reading follows a tune step. Band steps inside a run
+came later (see "Thirty-two starts a tuning run").
 
 Varactor model overflowed in the operating point
 ------------------------------------------------
@@ -559,3 +560,37 @@ run of 078abd5, main took 1223 s of CPU in all, against 4657 s and 3330 s
 in the runs of 835164d and 0b8aacf, and read 2414.8, 2391.4 and 2438.8 MHz
 at tt, ss_cold and ff_hot, against 2414.8, 2391.7 and 2438.7 MHz in the run
 of 835164d.
+
+Thirty-two starts a tuning run
+------------------------------
+
+Every tuning reading started from its own enabled balanced point, so a
+tuning run simulated 32 start-ups of 200 ns at a 20 ps step, and the bench
+took half of CI's CPU time (162.5 of 317.7 minutes in the clean-clone run
+of 078abd5). Fix: each tune end and half of the band is one run from
+enable. Its first code is read at 180 to 200 ns as before, and b0 to b2
+then step the code one bit every 50 ns with 100 ps edges, each code read
+over the last 20 ns of its plateau, so a tuning run is four transients of
+550 ns. The model bench runs its 18 comparison points the same way, in six
+runs of 350 or 400 ns. Both post scripts check, over every reading, that
+the bits at the core's pins hold its code.
+
+Two orders failed first, in ``signoff sim signoff/ilirez.toml tuning`` runs
+at each corner on 2026-12-25. Codes 0 to 7 in turn read code 7 at 0.3 V
+1.19 MHz below a 1 us scratch run from enable at ss_cold (0.97 MHz at tt).
+A band step moves the tail gate line a little with the amplitude, and the
+line's 2 Mohm filter keeps that for microseconds, so the error grows with
+the distance from the first code. Starting in the middle of the half
+(3, 4, 5, 6, 7, 2, 1, 0) cut that error to 0.46 MHz, but at ss_cold the
+step from 3 to 4, three bits at once, had not settled 50 ns later: the
+frequency moved by 1.05 MHz between the last two 10 ns windows. A Gray
+order from 3 failed at its step from 2 to 6 (0.70 MHz). b2's four units
+take about 10 ns to switch on at ss_cold, the amplitude dips to 0.82 V and
+recovers over tens of ns, while a bit that switches off acts at once.
+The order 4, 5, 7, 6, 2, 3, 1, 0 sets b2 in the first code and only clears
+it. In its runs (commit 5deaefd), every reading's frequency moved by at
+most 0.24 MHz and its amplitude by at most 0.12% between the last two
+windows, at every corner and mismatch sample, and against the 1 us runs
+(codes 0 and 7 at 0.3 V, 8 and 15 at 1.3 V, each corner) the readings lay
+from 0.27 MHz below to 1.66 MHz above, where each code's own start had read
+0.36 to 1.13 MHz above.

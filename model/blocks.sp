@@ -1,8 +1,8 @@
-* Ilirez model fit, line, varactor and bank alone
+* Ilirez model fit, line and varactor alone
 
 * The core's operating point sets the blocks' bias, tank_cm and vref_value,
 * in a .param line that the fit writes above this deck.
-.param drive_amp=0.8 tune=0.8 varactor_b3=0 bank_bits=0
+.param drive_amp=0.8 tune=0.8 varactor_b3=0
 .csparam amp1={drive_amp1}
 .csparam amp2={drive_amp2}
 vdd vdd 0 {vdd}
@@ -24,13 +24,6 @@ vvar_b3 b3_drive 0 {varactor_b3*vdd}
 rvar_b3 b3_drive var_b3 1k
 .nodeset v(xvaractor.gp_lo)={vref_value} v(xvaractor.gn_lo)={vref_value}
 .nodeset v(xvaractor.gp_hi)={vref_value} v(xvaractor.gn_hi)={vref_value}
-
-* the bank, driven alike, every bit at bank_bits
-xbank bank_p bank_n bank_b bank_b bank_b bank_b vdd 0 ilirez_bank
-vbank_p bank_p 0 dc {tank_cm} sin({tank_cm} {drive_amp/2} {drive_freq})
-vbank_n bank_n 0 dc {tank_cm} sin({tank_cm} {-drive_amp/2} {drive_freq})
-vbank_b bits_drive 0 {bank_bits*vdd}
-rbank_b bits_drive bank_b 1k
 
 .options trtol=50
 
@@ -70,27 +63,5 @@ foreach b3 0 1
     end
   end
   echo varactor b3 $b3 written
-end
-
-* bank with every bit off, then on, at both drive levels
-alterparam tune = 0.8
-alterparam varactor_b3 = 0
-foreach bits 0 1
-  alterparam bank_bits = $bits
-  foreach level 1 2
-    if $level = 1
-      alterparam drive_amp = $&amp1
-    else
-      alterparam drive_amp = $&amp2
-    end
-    reset
-    save v(bank_p) v(bank_n) i(vbank_p) i(vbank_n)
-    tran 20p 60n 30n 20p
-    let vdrive = v(bank_p) - v(bank_n)
-    let idrive = (i(vbank_n) - i(vbank_p))/2
-    wrdata bank_{$bits}_{$level}.dat vdrive idrive
-    destroy all
-  end
-  echo bank bits $bits written
 end
 .endc

@@ -18,10 +18,10 @@ namespace eval fit {
     # Comparison points: every bit alone, and the ends of the band, as
     # vco_check.sp runs them: at each tune, runs from enable of codes in
     # this order, the first read at 200 ns and each later one at the end of
-    # a 50 ns plateau; codes 3, 11 and 9 are only passed through
+    # a 50 ns plateau; codes 11 and 9 are only passed through
     variable check_codes {0 1 2 4 8 15}
     variable check_tunes {0.3 0.8 1.3}
-    variable check_runs {{4 0 1 3 2} {15 11 9 8}}
+    variable check_runs {{4 0 2} {1} {15 11 9 8}}
     variable check_first_end 200e-9
     variable check_plateau 50e-9
     variable tune_ref 0.8
@@ -147,6 +147,7 @@ proc fit::block_runs {folder op} {
     set bias [format ".param tank_cm=%.6g vref_value=%.6g" \
         [dict get $op tank_cm] [dict get $op vref]]
     ngspice [write_deck blocks.sp $folder [list $bias]]
+    ngspice [write_deck bank.sp $folder [list [format ".param tank_cm=%.6g" [dict get $op tank_cm]]]]
     set blocks [dict create]
 
     # line

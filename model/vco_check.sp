@@ -15,23 +15,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Every bit alone and the ends of the band, in two runs from enable at each
-* tune, one bit a step and b2 never switched on: codes 4, 0, 1, 3 and 2, then
-* 15, 11, 9 and 8, with 3, 11 and 9 only on the way (see the tuning bench).
-* As there, the first code is read at 200 ns and each later one over the
-* last 20 ns of a 50 ns plateau after a band step with a 100 ps edge.
+* Every bit alone and the ends of the band, in three runs from enable at
+* each tune: codes 4, 0 and 2, then 1, then 15, 11, 9 and 8, with 11 and 9
+* only on the way. As in the tuning bench, the first code is read at 200 ns
+* and each later one over the last 20 ns of a 50 ns plateau after a band
+* step with a 100 ps edge. Only b1 is ever switched on: with bits 0 and 3
+* of the bank swapped, b0 switched eight units on, which had not settled
+* 50 ns later.
 foreach tune_value 0.3 0.8 1.3
-  foreach first 4 15
+  foreach first 4 1 15
     alterparam code = $first
     alterparam tune = $tune_value
     reset
     let level = @vdd[dc]
+    let t_stop = 200e-9
     if $first = 4
-      alter @vb0[pwl] = [ 0 0 250n 0 250.1n $&level 350n $&level 350.1n 0 ]
-      alter @vb1[pwl] = [ 0 0 300n 0 300.1n $&level ]
+      alter @vb1[pwl] = [ 0 0 250n 0 250.1n $&level ]
       alter @vb2[pwl] = [ 0 $&level 200n $&level 200.1n 0 ]
-      let t_stop = 400e-9
-    else
+      let t_stop = 300e-9
+    end
+    if $first = 15
       alter @vb0[pwl] = [ 0 $&level 300n $&level 300.1n 0 ]
       alter @vb1[pwl] = [ 0 $&level 250n $&level 250.1n 0 ]
       alter @vb2[pwl] = [ 0 $&level 200n $&level 200.1n 0 ]

@@ -189,7 +189,7 @@ test fit-6.4 {a template that sets the fit's bias again is refused} -body {
 test fit-6.5 {the model's templates leave the fit's parameters alone} -body {
     set params [list ".param drive_amp1=0.8 drive_amp2=1.1 drive_freq=2.5e9" \
         ".param tank_cm=1.2 vref_value=1.27"]
-    foreach template {blocks.sp core_drive.sp vco_check.sp} {
+    foreach template {blocks.sp bank.sp core_drive.sp vco_check.sp} {
         fit::check_overrides $params [meas::read_text [file join $root model $template]]
     }
     set done 1
