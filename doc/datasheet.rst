@@ -14,8 +14,8 @@ the drawn core (``make extract``: capacitance of every wire, fingers and
 varactor stripes merged) with the tapered line attached, unless it says
 otherwise. The tables of rows come from the full sign-off run ``signoff run
 signoff/ilirez.toml`` that ``.ci/run`` made on a clean clone of commit
-078abd5 on 2026-12-25 (the CI run; the README gives its time, which
-exceeded CI's CPU budget); the other figures name the run that made them.
+5aefee3 on 2026-12-26 (the CI run; the README gives its time); the other
+figures name the run that made them.
 Figures marked "schematic" come from the leaf netlists of xschem with the
 extracted wire loads of ``spice/ilirez_core.spice``, and figures marked
 "model" from the Verilog-A model (see Model).
@@ -481,40 +481,41 @@ every corner (see Start-up and power).
      - ss_cold
      - ff_hot
    * - code 0, 0.3 to 1.3 V (MHz)
-     - 2583 to 2652
-     - 2583 to 2643
-     - 2584 to 2662
+     - 2583 to 2653
+     - 2584 to 2644
+     - 2584 to 2663
    * - code 15, 0.3 to 1.3 V (MHz)
-     - 2249 to 2313
+     - 2249 to 2312
      - 2215 to 2271
-     - 2283 to 2355
+     - 2283 to 2354
    * - fine-tune gain over the codes (MHz/V)
-     - 60.3 to 72.3
-     - 52.5 to 63.5
-     - 68.4 to 81.3
+     - 60.0 to 72.5
+     - 52.2 to 63.7
+     - 68.2 to 81.4
    * - coverage margin of 2380 to 2500 MHz (MHz)
-     - 18.6
-     - 13.6
-     - 23.8
+     - 19.0
+     - 13.9
+     - 24.1
    * - coverage margin less the feed-inductance estimate (MHz)
-     - 15.6
-     - 10.6
-     - 20.8
+     - 16.0
+     - 10.9
+     - 21.1
    * - largest code step over fine range
-     - 0.48
-     - 0.59
-     - 0.40
+     - 0.47
+     - 0.58
+     - 0.39
    * - buffer swing, differential (mVpp)
-     - 1634 to 1666
-     - 1742 to 1788
-     - 1446 to 1495
+     - 1636 to 1665
+     - 1743 to 1789
+     - 1447 to 1494
 
 The table comes from the CI run. The feed-inductance estimate is the 3 MHz
 by which the bank feed's 0.09 nH lowers code 15 (doc/layout.rst); no
 simulated figure holds it. The five mismatch samples at tt gave coverage
-margins of 15.6 to 22.2 MHz and fine-tune gains of 54.4 to 78.1 MHz/V. In
+margins of 16.0 to 22.3 MHz and fine-tune gains of 54.2 to 78.1 MHz/V. In
 ``signoff sim signoff/ilirez.toml tuning`` runs of 2026-12-24 on the same
-netlist, the samples at ss_cold and ff_hot gave fine-tune gains of 46.3 to
+netlist, with every code then read from its own start, the samples at
+ss_cold and ff_hot gave fine-tune gains of 46.3 to
 87.4 MHz/V and coverage margins of 10.4 MHz at worst (ss_cold sample 1).
 These spreads are pessimistic: on the extraction each varactor section is
 one kit instance with m equal to its stripe count, so its stripes share one
@@ -524,8 +525,8 @@ seeds on a schematic copy of the core (the leaf netlists of xschem, where
 each section is one VM instance whose mismatch the kit scales down with its
 size, with the extracted wire loads). Its run of 2026-12-24 gave fine-tune
 gains of 61.9 to 76.8 MHz/V (16 codes, 5 samples) and coverage margins of
-18.8 to 19.9 MHz, against 54.4 to 78.1 MHz/V and 15.6 to 22.2 MHz on the
-extraction.
+18.8 to 19.9 MHz, against 54.2 to 78.1 MHz/V and 16.0 to 22.3 MHz on the
+extraction (the CI run).
 
 The gain steps up at code 8, where the b3 varactor segment joins the base.
 The step between codes 7 and 8 is the largest against the fine range
@@ -982,20 +983,20 @@ the part of the driven core's in-phase current that the core's loss does
 not take. The bench then compiles the model with OpenVAF, runs it over
 every code at vtune 0.3, 0.55, 0.8, 1.05 and 1.3 V, and runs the extracted
 VCO with the line at codes 0, 1, 2, 4, 8 and 15 and vtune 0.3, 0.8 and
-1.3 V. As in the tuning bench, each tune has two runs from the enabled
-operating point with a 1 ns kick, codes 4, 0, 1, 3 and 2, then 15, 11, 9
-and 8, one bit a step every 50 ns with b2 only cleared (3, 11 and 9 are
-passed through unread). Each code is read over the last 20 ns of its
-plateau once its frequency and amplitude have settled, and a reading whose
-bits do not hold its code or in which byp passes 0.3 V fails the run. It
-prints the worst frequency error, which the specification holds to 1% at
-every corner, and the worst amplitude error beside it.
+1.3 V. As in the tuning bench, each tune has runs from the enabled
+operating point with a 1 ns kick, one bit a step every 50 ns: codes 4, 0
+and 2, then 1 alone, then 15, 11, 9 and 8 (11 and 9 are passed through
+unread). Only b1 is ever switched on, so that the bank fault, which puts
+eight units on b0, is also read settled. Each code is read over the last
+20 ns of its plateau once its frequency and amplitude have settled, and a
+reading whose bits do not hold its code or in which byp passes 0.3 V fails
+the run. It prints the worst frequency error, which the specification
+holds to 1% at every corner, and the worst amplitude error beside it.
 
 Agreement
 ~~~~~~~~~
 
-The model bench's runs of 2026-12-24 (``signoff sim signoff/ilirez.toml
-model`` at each corner, commit b4f551a) gave:
+The model bench in the CI run gave:
 
 .. list-table::
    :header-rows: 1
@@ -1006,29 +1007,30 @@ model`` at each corner, commit b4f551a) gave:
      - line inductance (nH)
      - pair current (mA)
    * - tt
-     - 0.326 (code 0, 1.3 V)
+     - 0.299 (code 1, 1.3 V)
      - 3.1 (code 15, 0.3 V)
      - 1.560
      - 2.40
    * - ss_cold
-     - 0.197 (code 0, 1.3 V)
+     - 0.165 (code 1, 1.3 V)
      - 4.2 (code 15, 0.3 V)
      - 1.560
      - 2.25
    * - ff_hot
-     - 0.433 (code 0, 1.3 V)
-     - 2.6 (code 0, 0.3 V)
+     - 0.411 (code 0, 1.3 V)
+     - 2.7 (code 2, 0.3 V)
      - 1.560
      - 2.46
 
-The CI run (commit 078abd5) read the same worst frequency errors, 0.197%
-at the best corner to 0.433% at ff_hot, and its bank fault (bits 0 and 3
-swapped in the bank's schematic and drawing) failed model_agreement, at
-11.5% to 14.2%. The tuning plot (see Tuning) shows the model against the
-extracted VCO at tt.
+Its bank fault (bits 0 and 3 swapped in the bank's schematic and drawing)
+failed model_agreement at 11.5% to 14.3%. The tuning plot (see Tuning)
+shows the model against the extracted VCO at tt from the model bench's run
+of 2026-12-24 (commit b4f551a), when each point still started from its own
+enabled operating point; its worst errors were then 0.326%, 0.197% and
+0.433% at tt, ss_cold and ff_hot.
 
-The frequency error is largest at code 0 and vtune 1.3 V, where the model
-reads high, and it is smallest at 0.8 V, where C_fix was fitted. The
+The frequency error is largest at codes 0 and 1 and vtune 1.3 V, where the
+model reads high, and mostly smallest at 0.8 V, where C_fix was fitted. The
 varactor's block run drives it differentially with a sine about a fixed
 common mode, while in the running VCO the tank also swings in common mode
 at twice the frequency and carries harmonics. Which of these gives the rest

@@ -533,7 +533,8 @@ the step moved vref by up to 65 mV through the varactor and the gates' bias resi
 100 ns later the frequency still moved by 0.1 MHz in 10 ns at ss_cold and
 ff_hot. Halving the wait would need both time constants halved: the diode's
 transconductance is set by its 100 uA reference, and lower gate bias
-resistors would load the tank.
+resistors would load the tank. Fixed by reading the codes after band steps inside a run (see
+"Thirty-two starts a tuning run").
 
 The main bench's kick set its step
 ----------------------------------
@@ -571,9 +572,9 @@ of 078abd5). Fix: each tune end and half of the band is one run from
 enable. Its first code is read at 180 to 200 ns as before, and b0 to b2
 then step the code one bit every 50 ns with 100 ps edges, each code read
 over the last 20 ns of its plateau, so a tuning run is four transients of
-550 ns. The model bench runs its 18 comparison points the same way, in six
-runs of 350 or 400 ns. Both post scripts check, over every reading, that
-the bits at the core's pins hold its code.
+550 ns. The model bench runs its 18 comparison points the same way, in
+nine runs of 200 to 350 ns a corner. Both post scripts check, over every
+reading, that the bits at the core's pins hold its code.
 
 Two orders failed first, in ``signoff sim signoff/ilirez.toml tuning`` runs
 at each corner on 2026-12-25. Codes 0 to 7 in turn read code 7 at 0.3 V
@@ -594,3 +595,16 @@ windows, at every corner and mismatch sample, and against the 1 us runs
 (codes 0 and 7 at 0.3 V, 8 and 15 at 1.3 V, each corner) the readings lay
 from 0.27 MHz below to 1.66 MHz above, where each code's own start had read
 0.36 to 1.13 MHz above.
+
+The model bench's first order (codes 2, 3, 1, 0, 4, then 8, 9, 11, 15)
+switched b2 on at ss_cold and failed there as the tuning bench had. Its
+second (4, 0, 1, 3, 2, then 15, 11, 9, 8) met the row, but in the
+clean-clone run of ``.ci/run`` of 5deaefd the bank fault, which swaps bits
+0 and 3, put eight units on b0, and its step from 0 to 1 had not settled
+50 ns later at tt (0.75 MHz between the windows). Two of the fault's three
+runs gave no value, so the fault was not caught and the run ended with
+SIGNOFF FAIL. The check now switches only b1 on: codes 4, 0 and 2, then 1
+alone, then 15, 11, 9 and 8. With it, the clean-clone run of 5aefee3 on
+2026-12-26 met every row, caught both faults (the bank fault at 11.5% to
+14.3%), and took 101.2 minutes of CPU against 2 x (120 - 6.9) = 226.3,
+its tuning bench 1563 s and the model bench 1004 s.

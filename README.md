@@ -29,10 +29,9 @@ a divide-by-2.
 
 Every figure below is from spec/table.md of the full sign-off run `signoff
 run signoff/ilirez.toml` that `.ci/run` made on a clean clone of commit
-078abd5 on 2026-12-25: SIGNOFF PASS for the whole VCO and SIGNOFF OPEN for
-the drawn core, whose one open item is a tool row. That `.ci/run` still
-failed, because its CPU time exceeded CI's 2-core budget (see Bench run
-times). Every row is extracted: the benches simulate the project's
+5aefee3 on 2026-12-26: SIGNOFF PASS for the whole VCO and SIGNOFF OPEN for
+the drawn core, whose one open item is a tool row. That `.ci/run` passed,
+inside CI's 2-core CPU budget (see Bench run times). Every row is extracted: the benches simulate the project's
 extraction of the drawn core (`make extract`) with the tapered line
 attached. Worst over the corners tt,
 ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C,
@@ -45,10 +44,10 @@ run.
 |---|---|---|---|---|---|
 | Frequency at code 8, tune 0.8 V, from enable | 2380 to 2500 | 2414.8 | MHz | tt | met, extracted |
 | Frequency at code 8, tune 0.8 V, over corners | 2240 to 2640 | 2391.4 (low), 2438.8 (high) | MHz | ss_cold, ff_hot | met, extracted |
-| Coverage margin of 2380 to 2500 MHz | at least 0 | 13.60 | MHz | ss_cold | met, extracted |
-| Coverage margin, 5 mismatch samples | at least 0 | 15.60 | MHz | tt sample 1 | met, extracted |
-| Fine-tune gain, every code | 30 to 90 | 52.5 (low), 81.3 (high) | MHz/V | ss_cold, ff_hot | met, extracted |
-| Fine-tune gain, 5 mismatch samples | 30 to 90 | 54.4 (low), 78.1 (high) | MHz/V | tt samples 1, 2 | met, extracted |
+| Coverage margin of 2380 to 2500 MHz | at least 0 | 13.91 | MHz | ss_cold | met, extracted |
+| Coverage margin, 5 mismatch samples | at least 0 | 16.00 | MHz | tt sample 1 | met, extracted |
+| Fine-tune gain, every code | 30 to 90 | 52.2 (low), 81.4 (high) | MHz/V | ss_cold, ff_hot | met, extracted |
+| Fine-tune gain, 5 mismatch samples | 30 to 90 | 54.2 (low), 78.1 (high) | MHz/V | tt samples 1, 2 | met, extracted |
 | Buffer swing into the divider input | at least 400 | 1446 | mVpp | ff_hot | met, extracted |
 | Pair conductance over the rest of the tank loss | at least 2 | 2.49 | | ss_cold, 85 C, 1.62 V | met, extracted |
 | Same, 20 mismatch samples | at least 2 | 3.11 | | tt sample 13 | met, extracted |
@@ -57,7 +56,7 @@ run.
 | Supply power of core, buffer and bias | at most 12 | 7.25 | mW | tt | met, extracted |
 | Phase noise at 1 MHz, estimate with the tail term | at most -108 | -111.65 | dBc/Hz | tt | met, extracted |
 | Phase noise at 1 MHz, estimate, stretch | at most -115 | -111.65 | dBc/Hz | tt | missed (stretch) |
-| Verilog-A model frequency against the extracted VCO, 18 points | at most 1 | 0.433 | % | ff_hot, code 0, 1.3 V | met, model against extracted |
+| Verilog-A model frequency against the extracted VCO, 18 points | at most 1 | 0.411 | % | ff_hot, code 0, 1.3 V | met, model against extracted |
 | Drawn core: pair conductance over tank loss (ilirez_core.toml) | at least 2 | 2.49 | | ss_cold, 85 C, 1.62 V | met in all 12 runs, extracted |
 
 The phase-noise figure is an estimate from `.noise`, the tank's AC impedance
@@ -68,7 +67,7 @@ count, so all stripes of a section share one mismatch draw; that overstates
 the varactor's spread (doc/datasheet.rst gives the spread of the same seeds
 on the schematic, where each section is a VM instance). The tail-ratio fault
 and the bank fault of signoff/ilirez.toml (the bank fault moves the model
-row to 11.5% to 14.2%) and the MIM-load fault of signoff/ilirez_core.toml
+row to 11.5% to 14.3%) and the MIM-load fault of signoff/ilirez_core.toml
 were caught in the same run. The datasheet is doc/datasheet.rst, the design
 review table doc/design_review.rst, and the design failures met so far
 doc/failures.rst. What is not yet met or built is listed in signoff/pending,
@@ -105,7 +104,7 @@ signoff/ilirez_core.toml judges the drawn core: DRC, LVS, the project's
 extraction and the startup_gm row on that extraction. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list. In the clean-clone run of
-078abd5, signoff/ilirez.toml ended with SIGNOFF PASS and
+5aefee3, signoff/ilirez.toml ended with SIGNOFF PASS and
 signoff/ilirez_core.toml with SIGNOFF OPEN, because one Magic DRC rule stays
 open as a tool row (see signoff/pending). `make check` also
 prints the CPU time of every ngspice run, the minutes that run in series and
@@ -129,46 +128,35 @@ corners.
 ## Bench run times
 
 Time of each ngspice run, with its measurement script, in the clean-clone
-run of `.ci/run` of commit 078abd5 on 2026-12-25, one thread a run, with an
+run of `.ci/run` of commit 5aefee3 on 2026-12-26, one thread a run, with an
 empty HOME, on this machine (8 cores), with nothing else running. The whole
-of `.ci/run` took 54.0 minutes of wall time and 317.7 minutes of CPU time,
-against a 2-core budget of 2 x (120 - 13.5) = 212.9 minutes; 13.5 minutes
-run in series (0.9 of build and tests, and 12.6 of the faults check, which
-runs the model bench again at every corner for the bank fault and negres at
-twelve points for the tail-ratio fault). `make check` printed these figures
-and failed on the budget, which stays open in signoff/pending (see below).
-The two clean-clone runs before it on the same day, of 835164d and 0b8aacf,
-took 498.8 and 411.3 minutes against budgets of 202.6 and 208.7; since
-then the main bench's kick holds each sample for 50 ps instead of 10 ps
-(doc/failures.rst), and main fell from 4657 s and 3330 s of CPU to 1223 s.
-A later clean-clone run, of efa9fb8 (a tighter test of the main post script
-and comments), gave the same sign-off table and took 58.4 minutes of wall
-time and 344.3 minutes of CPU against 2 x (120 - 15.6) = 208.8, its tuning
-bench 10502 s, and also failed on the budget.
+of `.ci/run` took 19.8 minutes of wall time and 101.2 minutes of CPU time,
+against a 2-core budget of 2 x (120 - 6.9) = 226.3 minutes; 6.9 minutes run
+in series (0.8 of build and tests, and 6.1 of the faults check, which runs
+the model bench again at every corner for the bank fault and negres at
+twelve points for the tail-ratio fault). `make check` printed these figures.
 
 | Bench | Runs | Each run, wall | CPU in all | Contents |
 |---|---|---|---|---|
-| main | 3 | 474 s (longest 478 s) | 1223 s | .noise for the kick, 510 ns transient from enable, 250 ns from the enabled operating point |
-| tuning | 8 | 1265 s (longest 1334 s) | 9750 s | 32 transients of 200 ns at a fixed 20 ps step, every code at both tune ends |
-| negres | 35 | 29 s (longest 54 s) | 959 s | operating point and AC for every code, varactor Q, supply sweep |
-| negres, drawn core | 12 | 68 s (longest 110 s) | 401 s | the same deck on the core configuration |
-| noise | 3 | 543 s (longest 562 s) | 1621 s | codes 0, 8, 15: .noise, AC and five transients of 200 ns each |
-| model | 3 | | 2320 s | block runs, fit, OpenVAF, the model, the extracted VCO at 18 points (200 ns each) |
-| bank fault | 3 | | 2120 s | the model bench again at every corner, in the faults check |
-| tail-ratio fault | 12 | | 278 s | negres at the twelve start-up points, in the faults check |
+| main | 3 | 224 s (longest 233 s) | 567 s | .noise for the kick, 510 ns transient from enable, 250 ns from the enabled operating point |
+| tuning | 8 | 220 s (longest 238 s) | 1563 s | four transients of 550 ns at a fixed 20 ps step, each a tune end and half of the band, one code a plateau |
+| negres | 35 | 13 s (longest 21 s) | 415 s | operating point and AC for every code, varactor Q, supply sweep |
+| negres, drawn core | 12 | 38 s (longest 62 s) | 207 s | the same deck on the core configuration |
+| noise | 3 | 285 s (longest 290 s) | 849 s | codes 0, 8, 15: .noise, AC and five transients of 200 ns each |
+| model | 3 | | 1004 s | block runs, fit, OpenVAF, the model, the extracted VCO at 18 points in nine runs a corner |
+| bank fault | 3 | | 1001 s | the model bench again at every corner, in the faults check |
+| tail-ratio fault | 12 | | 144 s | negres at the twelve start-up points, in the faults check |
 
-The same machine ran faster on 2026-12-24: in the clean-clone run of
-1816b32 that day (before the model bench and the bank fault, and with
-240 ns tuning and noise transients) a tuning run took 745 s, against
-1265 s here for five sixths of the simulated time, and the whole of
-`.ci/run` took 22.3 minutes of wall time and 155.6 minutes of CPU against
-237.2. Scaled by the ratio of the tuning runs per simulated nanosecond
-(2.0), this run's CPU time would be about 155 minutes at the speed of that
-day, an estimate, not a run. On this run's speed the tuning bench alone,
-162.5 minutes, takes three quarters of the budget: the rows that it holds
-need its 256 transients (16 codes at both tune ends, at three corners and
-five mismatch samples), and each must run past the end of the settle pulse
-(see doc/failures.rst, "The CPU budget on a slower machine").
+The machine's speed varies from day to day. On 2026-12-25 the same kind of
+machine was slower: its clean-clone runs of the earlier benches took 317.7
+and 344.3 minutes of CPU, about 2.0 and 2.2 times what those benches would
+take at this run's speed (an estimate from this run's cost per simulated
+nanosecond). At that speed this run would take about 200 to 225 minutes
+against a budget near 210, so the budget holds on a fast day and is at its
+edge on a slow one. The tuning bench was the largest until it read each code
+after a band step inside a run, in place of 32 starts of 200 ns a run
+(doc/failures.rst, "Thirty-two starts a tuning run"); the model bench and
+its bank fault now take about as much together.
 
 ## Layout of the repository
 
