@@ -175,7 +175,8 @@ Ports
    * - en
      - input
      - CMOS
-     - high runs the VCO; low cuts the core and buffer tails
+     - high runs the VCO; low cuts the core and buffer tails. Hold en low
+       until vdd and ibias are up, then raise it.
    * - b3, b2, b1, b0
      - input
      - CMOS
@@ -581,6 +582,11 @@ nanoseconds and holds byp high for about 130 ns more, in which the reference
 diode restores the gate line. The filters are then left at their running
 bias. vref is the source of a PMOS follower, so the enable step on the
 varactor coupling MIMs no longer reaches a high-impedance node.
+
+The bypass acts only on a rising en with vdd and ibias present. If en is
+already high as the supply comes up, or rises before the reference current
+arrives, the two filters charge through their resistors instead. The VCO
+then does not start within 100 ns, and the start-up row fails in that case.
 
 .. image:: settling.png
 

@@ -608,3 +608,17 @@ alone, then 15, 11, 9 and 8. With it, the clean-clone run of 5aefee3 on
 2026-12-26 met every row, caught both faults (the bank fault at 11.5% to
 14.3%), and took 101.2 minutes of CPU against 2 x (120 - 6.9) = 226.3,
 its tuning bench 1563 s and the model bench 1004 s.
+
+Power-up order left unstated
+----------------------------
+
+The datasheet gave no order for vdd, ibias and en. ilirez_settle bypasses
+the tail gate line and the vref filter only while en is low and for a short
+time after it rises, so with en tied high, or raised before the reference
+current is present, en makes no rising edge with the bias up, the starved
+tail starts no oscillation for the detector to see, and both filters charge
+through their 2 Mohm and 1 Mohm resistors. The start-up row then fails.
+The benches start from an operating point with vdd and ibias present, and
+the power-up check, which ramps en with the supply, compares node voltages
+only after 3 ms, so none of them judged this case. Fix: the datasheet's Ports table and its start-up section state
+the order, en low until vdd and ibias are up.
