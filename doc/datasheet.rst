@@ -50,27 +50,27 @@ and 1.98 V of each corner. All figures are from the CI run (see above).
      - ss_cold, ff_hot
    * - Coverage margin of 2380 to 2500 MHz
      - at least 0
-     - 13.60
+     - 13.91
      - MHz
      - ss_cold
    * - Coverage margin, 5 mismatch samples
      - at least 0
-     - 15.60
+     - 16.00
      - MHz
      - tt sample 1
    * - Fine-tune gain, every code
      - 30 to 90
-     - 52.5 to 81.3
+     - 52.2 to 81.4
      - MHz/V
      - ss_cold, ff_hot
    * - Fine-tune gain, 5 mismatch samples
      - 30 to 90
-     - 54.4 to 78.1
+     - 54.2 to 78.1
      - MHz/V
      - tt samples 1, 2
    * - Buffer swing into the divider input
      - at least 400
-     - 1446
+     - 1447
      - mVpp
      - ff_hot
    * - Pair conductance over the rest of the tank loss
@@ -110,7 +110,7 @@ and 1.98 V of each corner. All figures are from the CI run (see above).
      - tt
    * - Model frequency against the extracted VCO
      - at most 1
-     - 0.433
+     - 0.411
      - %
      - ff_hot, code 0, 1.3 V
 
@@ -422,8 +422,9 @@ Tuning
 The plot gives the frequency against the tune voltage at tt for every code,
 as lines from the model and as points from the extracted VCO at the model
 bench's comparison points (codes 0, 1, 2, 4, 8 and 15, at 0.3, 0.8 and
-1.3 V). Both come from ``signoff sim signoff/ilirez.toml model --corner tt``
-of 2026-12-24 (commit b4f551a). The dashed lines mark 2380 and 2500 MHz.
+1.3 V). Both come from the model bench's run at tt in the clean-clone run
+of ``.ci/run`` of e43be2a on 2026-12-26, whose sign-off table is that of
+the CI run. The dashed lines mark 2380 and 2500 MHz.
 
 .. image:: kvco.png
 
@@ -543,10 +544,8 @@ The main bench enables the VCO at 10 ns, at code 8 and 0.8 V, with a seeded
 white current across the tank sized from its equivalent noise current in
 ``.noise``. Each sample of that current is held for 50 ps, so the noise is
 white to 10 GHz and its density at 2.44 GHz lies within 5% of flat. At tt
-the oscillation is full about 20 ns after enable (plot, from ``signoff sim
-signoff/ilirez.toml main --corner tt`` of 2026-12-24 on the extracted core,
-commit de6ef8a, whose kick held each sample for 10 ps; a 60 ns scratch run
-with 50 ps samples gave the same envelope within 2% over its first 50 ns).
+the oscillation is full about 20 ns after enable (plot, from the main
+bench's run at tt in the clean-clone run of ``.ci/run`` of e43be2a).
 It reads the frequency over the last 20 ns of a 510 ns run, and compares it
 with a 250 ns run of the same code and tune started from the enabled
 operating point, with the same kick. The bench fails when the two differ by
@@ -592,26 +591,29 @@ then does not start within 100 ns, and the start-up row fails in that case.
 
 The ``settling`` bench of ``benches/once.toml`` (``make once``) runs 1.2 us
 from enable and reads the frequency in 10 ns windows stepped by 5 ns against
-a 250 ns run from the enabled operating point. In its run of 2026-12-24 at
-tt on the extracted core (``signoff sim benches/once.toml settling --corner
-tt``, commit de6ef8a, the plot above), the frequency stays within 1 MHz of
-the reference, 2415.05 MHz, from 160 ns after enable on. It lies 2.7 MHz
-low at 100 ns, crosses the reference near 290 ns, peaks 0.24 MHz high near
-345 ns, and levels out at 2414.76 to 2414.77 MHz from 600 ns to 1.18 us,
-0.29 MHz below the reference: the two runs keep slightly different charges
-on the slow filters, and the main bench's 1 MHz rule holds them to that.
-The same bench at ss_cold was run on the schematic on 2026-12-23 (365 ns to
-1 MHz) and has not been repeated on the extraction.
+a 250 ns run from the enabled operating point. Its kick still holds each
+sample for 10 ps, which keeps its steps near 2 ps, so its readings are
+taken without a warping correction (see the main bench above, where such a
+reading lay within 0.01 MHz of the corrected one). In its run at tt on the
+extracted core (``signoff sim benches/once.toml settling --corner tt`` of
+2026-12-26 on commit e43be2a, the plot above), the frequency stays within 1
+MHz of the reference, 2415.05 MHz, from 160 ns after enable on. It lies 2.7
+MHz low at 100 ns, crosses the reference near 290 ns, peaks 0.28 MHz high
+near 315 to 330 ns, and levels out at 2414.74 to 2414.79 MHz from 600 ns to
+1.18 us, about 0.29 MHz below the reference: the two runs keep slightly
+different charges on the slow filters, and the main bench's 1 MHz rule holds
+them to that. The same bench at ss_cold was run on the schematic on
+2026-12-23 (365 ns to 1 MHz) and has not been repeated on the extraction.
 
 Supply pushing and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The main bench was run at tt, code 8 and tune 0.8 V, at the ends of the
 supply and temperature ranges (``signoff sim signoff/ilirez.toml main
---corner tt --at vdd=1.62,1.98`` and ``--at temp=-40,85``, 2026-12-24,
-commit de6ef8a, on the extracted core). The frequency is read from enable
-and from the enabled operating point, and the middle row is the tt run of
-the same day.
+--corner tt --at vdd=1.62,1.98`` and ``--at temp=-40,85``, 2026-12-26,
+on commit e43be2a's benches and extracted core). The frequency is read from
+enable and from the enabled operating point, and the middle row is the tt
+run of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -625,32 +627,32 @@ the same day.
    * - 1.62, 27
      - 2416.7
      - 2416.9
-     - 0.901
-     - 1584
+     - 0.906
+     - 1587
      - 6.33
    * - 1.80, 27
      - 2414.8
-     - 2415.0
-     - 0.918
-     - 1644
-     - 7.24
+     - 2415.1
+     - 0.923
+     - 1647
+     - 7.25
    * - 1.98, 27
      - 2413.3
      - 2413.5
-     - 0.935
-     - 1697
+     - 0.938
+     - 1700
      - 8.20
    * - 1.80, -40
+     - 2425.5
      - 2425.7
-     - 2425.8
-     - 0.988
-     - 1707
-     - 7.17
+     - 0.993
+     - 1711
+     - 7.18
    * - 1.80, 85
      - 2405.2
      - 2405.5
-     - 0.854
-     - 1589
+     - 0.859
+     - 1592
      - 7.31
 
 The supply pushing is -9.4 MHz/V over 1.62 to 1.98 V, so 1 mV of supply
@@ -772,8 +774,8 @@ is next, at -117.6 dBc/Hz at ff_hot, code 8.
 .. image:: noise.png
 
 The plot gives the three terms and their sum against the offset at tt and
-code 0, the worst code, from ``signoff sim signoff/ilirez.toml noise
---corner tt`` of 2026-12-24 (commit de6ef8a, extracted). It is an estimate,
+code 0, the worst code, from the noise bench's run at tt in the clean-clone
+run of ``.ci/run`` of e43be2a (extracted). It is an estimate,
 drawn from the ``.noise`` spectra of the mean varactor gate and of the tail
 net with the same kv, K_tail, R_p, Q and amplitude as the 1 MHz figure, which
 the plot script checks against the bench's own terms within 0.1 dB. The
@@ -1030,10 +1032,7 @@ The model bench in the CI run gave:
 
 Its bank fault (bits 0 and 3 swapped in the bank's schematic and drawing)
 failed model_agreement at 11.5% to 14.3%. The tuning plot (see Tuning)
-shows the model against the extracted VCO at tt from the model bench's run
-of 2026-12-24 (commit b4f551a), when each point still started from its own
-enabled operating point; its worst errors were then 0.326%, 0.197% and
-0.433% at tt, ss_cold and ff_hot.
+shows the model against the extracted VCO at tt.
 
 The frequency error is largest at codes 0 and 1 and vtune 1.3 V, where the
 model reads high, and mostly smallest at 0.8 V, where C_fix was fitted. The

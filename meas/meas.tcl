@@ -202,7 +202,8 @@ proc meas::last_part {wave span} {
     return $part
 }
 
-# The rows of a record from one time to another, both included
+# Return the wave with every column cut to from <= t <= to. The record must
+# reach over the whole span.
 proc meas::part {wave from to} {
     set from [number from $from]
     set to [number to $to]
@@ -210,20 +211,13 @@ proc meas::part {wave from to} {
     if {![llength $time] || [lindex $time 0] > $from + 1e-15 || [lindex $time end] < $to - 1e-15} {
         error [format "the record does not reach over %.3f to %.3f ns" [expr {$from * 1e9}] [expr {$to * 1e9}]]
     }
-    set rows {}
-    set index 0
-    foreach value $time {
-        if {$value >= $from - 1e-15 && $value <= $to + 1e-15} {
-            lappend rows $index
-        }
-        incr index
-    }
-    if {[llength $rows] < 2} {
+    lassign [window $time $time [expr {$from - 1e-15}] [expr {$to + 1e-15}]] times
+    if {[llength $times] < 2} {
         error [format "the record holds %d samples from %.3f to %.3f ns" \
-            [llength $rows] [expr {$from * 1e9}] [expr {$to * 1e9}]]
+            [llength $times] [expr {$from * 1e9}] [expr {$to * 1e9}]]
     }
-    set first [lindex $rows 0]
-    set last [lindex $rows end]
+    set first [lsearch -exact -real $time [lindex $times 0]]
+    set last [expr {$first + [llength $times] - 1}]
     set part [dict create]
     dict for {name values} $wave {
         check_pair $time $values

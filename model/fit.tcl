@@ -304,7 +304,11 @@ proc fit::model_runs {folder osdi card_path} {
         ".include $card_path" \
         [format ".param vdd_value=%s" [env SIGNOFF_VDD]] \
         {*}[lrange $lines 1 end]] \n]
-    regsub -line {^\.param code=0 tune=0\.8 vdd_value=1\.8$} $deck {.param code=0 tune=0.8} deck
+    # The template's own supply would override the corner's, since ngspice
+    # keeps the last .param
+    if {[regsub -line {^\.param code=0 tune=0\.8 vdd_value=1\.8$} $deck {.param code=0 tune=0.8} deck] != 1} {
+        error "model_run.sp has no line '.param code=0 tune=0.8 vdd_value=1.8' to take its supply from"
+    }
     set path [file join $folder model_run.sp]
     set channel [open $path w]
     puts $channel $deck

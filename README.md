@@ -48,7 +48,7 @@ run.
 | Coverage margin, 5 mismatch samples | at least 0 | 16.00 | MHz | tt sample 1 | met, extracted |
 | Fine-tune gain, every code | 30 to 90 | 52.2 (low), 81.4 (high) | MHz/V | ss_cold, ff_hot | met, extracted |
 | Fine-tune gain, 5 mismatch samples | 30 to 90 | 54.2 (low), 78.1 (high) | MHz/V | tt samples 1, 2 | met, extracted |
-| Buffer swing into the divider input | at least 400 | 1446 | mVpp | ff_hot | met, extracted |
+| Buffer swing into the divider input | at least 400 | 1447 | mVpp | ff_hot | met, extracted |
 | Pair conductance over the rest of the tank loss | at least 2 | 2.49 | | ss_cold, 85 C, 1.62 V | met, extracted |
 | Same, 20 mismatch samples | at least 2 | 3.11 | | tt sample 13 | met, extracted |
 | Amplitude error 100 ns after enable | at most 10 | 2.73 | % | ss_cold | met, extracted |
